@@ -1,0 +1,59 @@
+# Bodrin channel
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/bodrin.toml
+CDET ?= 20p
+TPEAK ?= 90n
+
+BLOCK_BENCHES := csa_dc bias_dc opamp_ac loop_csa loop_int
+CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
+BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES)
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MC_BENCHES := baseline opamp_ac csa_dc
+
+.PHONY: all budget typ corners mc test check signoff pending clean
+
+all: typ
+
+# input transistor sizing
+budget:
+	$(PYTHON) -m bodrin.budget --cdet $(CDET) --tpeak $(TPEAK)
+
+# every bench at the typical corner
+typ: $(addprefix typ-,$(BENCHES))
+
+typ-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt
+
+# every bench at every corner
+corners: $(foreach bench,$(BENCHES),$(addprefix corner-$(bench)-,$(CORNERS)))
+
+corner-%:
+	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*))
+
+# mismatch, 30 fixed-seed samples at typical
+mc: $(addprefix mc-,$(MC_BENCHES))
+
+mc-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# sign-off of every configuration, then the open items
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,75 @@
+* csa dc levels and steps
+.param qsmall=4f qlarge=15f tsmall=2u tlarge=5u
+
+* supplies, the CSA on its own source so that its current can be read
+Vdd vdd 0 {vdd}
+Vcsa vdd vddcsa 0
+
+* reference current with its source resistance
+Iref vdd ibias 10u
+Rref vdd ibias 10meg
+
+Xbias ibias vgf vref vbl nbias vsink vcascn vcascp vload vcascl vdd 0 bias
+Xcsa in out vsink vcascn vcascp vload vcascl vddcsa 0 csa
+Xfeedback in out pz vgf 0 feedback
+
+* strip: 20 pF, 1.5 Mohm to vref, 5 nA leakage as a reverse-biased diode
+Cdet strip 0 20p
+Rbias strip vref 1.5meg
+Dleak strip leaktop dleak
+Vleak leaktop strip 1
+.model dleak d(is=5n n=1 xti=0 eg=0 cjo=0)
+Rstrip strip s1 42
+Rcable s1 s2 12.7
+Rinter s2 in 15
+
+* hole charge into the strip node, 10 ns with 1 ns edges
+Iqsmall 0 strip pulse(0 {qsmall/10n} {tsmall} 1n 1n 9n 1)
+Iqlarge 0 strip pulse(0 {qlarge/10n} {tlarge} 1n 1n 9n 1)
+
+* shaper stand-in at pz: 1 pF from out, 21 kohm into a virtual ground at vref
+Cpz out pz 1p
+Rd pz dground 21k
+Edground dground 0 vref 0 1
+
+.control
+set num_threads=1
+save v(in) v(out) v(vref) v(xcsa.fold) v(pz) i(vcsa) @n.xcsa.xm1.nsg13_lv_pmos[ids]
+tran 0.5n 8u 0 1n
+
+* rest levels just before the first charge
+meas tran in_v avg v(in) from=1.5u to=1.95u
+meas tran out_v avg v(out) from=1.5u to=1.95u
+meas tran vref_v avg v(vref) from=1.5u to=1.95u
+meas tran fold_v avg v(xcsa.fold) from=1.5u to=1.95u
+meas tran pz_v avg v(pz) from=1.5u to=1.95u
+meas tran m1_a avg @n.xcsa.xm1.nsg13_lv_pmos[ids] from=1.5u to=1.95u
+meas tran csa_a avg i(vcsa) from=1.5u to=1.95u
+meas tran out_early avg v(out) from=0.5u to=0.6u
+meas tran base_large avg v(out) from=4.8u to=4.95u
+
+* steps and the lowest output
+meas tran low_small min v(out) from=2u to=2.5u
+meas tran low_large min v(out) from=5u to=5.5u
+meas tran pz_low min v(pz) from=5u to=5.5u
+
+let vref_in_mv = (vref_v - in_v)*1e3
+let m1_ma = m1_a*1e3
+let csa_ma = csa_a*1e3
+let step4_mv = (out_v - low_small)*1e3
+let step15_mv = (base_large - low_large)*1e3
+let drift_mv = (out_v - out_early)*1e3
+let mpz_room_v = pz_low - low_large
+echo "in_v = $&in_v"
+echo "out_v = $&out_v"
+echo "vref_in_mv = $&vref_in_mv"
+echo "fold_v = $&fold_v"
+echo "m1_ma = $&m1_ma"
+echo "csa_ma = $&csa_ma"
+echo "step4_mv = $&step4_mv"
+echo "step15_mv = $&step15_mv"
+echo "out_min_v = $&low_large"
+echo "drift_mv = $&drift_mv"
+echo "mpz_room_v = $&mpz_room_v"
+.endc
+.end

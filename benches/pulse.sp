@@ -1,0 +1,36 @@
+* pulse
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/detector.spice
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Rbias vdd ibias 10meg
+Xdet strip in vref detector
+Xchannel in out vref ibias vdd 0 channel
+Cload out 0 1p
+
+* 4 fC of holes in a 10 ns trapezoid
+.param qfc=4
+Iq 0 strip PULSE(0 {qfc*1e-15/10e-9} 100n 1n 1n 9n 1)
+
+.options method=gear
+.control
+set num_threads=1
+save v(out)
+tran 0.1n 600n 0 0.2n
+
+* baseline, peak and its time
+meas tran base avg v(out) from=50n to=100n
+meas tran top max v(out) from=100n to=600n
+let slope = deriv(v(out))
+meas tran tpeak when slope=0 fall=1 from=130n
+
+let pulse_mv = 1000*(top - base)
+let gain_mv_fc = pulse_mv/4
+let peaking_ns = 1e9*(tpeak - 100n)
+echo "baseline_v = $&base"
+echo "pulse_mv = $&pulse_mv"
+echo "gain_mv_fc = $&gain_mv_fc"
+echo "peaking_ns = $&peaking_ns"
+.endc
+.end

@@ -1,0 +1,37 @@
+* recovery
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/detector.spice
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Rbias vdd ibias 10meg
+Xdet strip in vref detector
+Xchannel in out vref ibias vdd 0 channel
+Cload out 0 1p
+
+* 15 fC of holes in a 10 ns trapezoid
+Iq 0 strip PULSE(0 1.5u 100n 1n 1n 9n 1)
+
+.options method=gear
+.control
+set num_threads=1
+save v(out)
+tran 0.5n 6u 0 2n
+
+* last time out leaves a 1 % band about its baseline
+meas tran base avg v(out) from=50n to=100n
+meas tran top max v(out) from=100n to=1u
+let band = 0.01*(top - base)
+let excursion = abs(v(out) - base)
+meas tran tleave when excursion=band cross=last
+meas tran endexcursion find excursion at=6u
+let recovery_us = 1e6*(tleave - 100n)
+let band_mv = 1000*band
+if endexcursion < band
+  echo "recovery_us = $&recovery_us"
+else
+  echo "out still outside the 1 % band at 6 us"
+end
+echo "band_mv = $&band_mv"
+.endc
+.end

@@ -1,0 +1,34 @@
+* startup
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/detector.spice
+
+* supply ramp over 1 us; the dc value serves the operating point
+Vdd vdd 0 dc {vdd} PWL(0 0 1u {vdd})
+Ibias vdd ibias 10u
+Rbias vdd ibias 10meg
+Xdet strip in vref detector
+Xchannel in out vref ibias vdd 0 channel
+Cload out 0 1p
+
+.options method=gear
+.control
+set num_threads=1
+
+* settled baseline from the operating point
+op
+set settled = "$&v(out)"
+
+* power-up from zero, coarse steps
+save v(out)
+tran 20n 400u 0 50n uic
+let excursion = abs(v(out) - $settled)
+meas tran tleave when excursion=2m cross=last
+meas tran endexcursion find excursion at=400u
+let startup_us = 1e6*tleave
+if endexcursion < 2m
+  echo "startup_us = $&startup_us"
+else
+  echo "out not within 2 mV of its operating point at 400 us"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+# Bodrin channel tools

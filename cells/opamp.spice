@@ -1,0 +1,3 @@
+* opamp
+.subckt opamp vdd vss
+.ends opamp
