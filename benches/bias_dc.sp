@@ -9,7 +9,7 @@ Vddb vdd vddb 0
 Iref vddb ibias {ibias}
 Rref vddb ibias 10meg
 
-Xbias ibias vgf vref vbl nbias vsink vcascn vcascp vload vcascl vddc 0 bias
+Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vddc 0 bias
 Vmeas vdd vddc 0
 
 .control
@@ -21,10 +21,10 @@ echo "vref_v = $&v(vref)"
 echo "vbl_v = $&v(vbl)"
 echo "nbias_v = $&v(nbias)"
 echo "vsink_v = $&v(vsink)"
-echo "vcascn_v = $&v(vcascn)"
+echo "vfold_v = $&v(vfold)"
 echo "vcascp_v = $&v(vcascp)"
 echo "vload_v = $&v(vload)"
-echo "vcascl_v = $&v(vcascl)"
+echo "vloadc_v = $&v(vloadc)"
 echo "bias_ua = $&bias_ua"
 .endc
 .end

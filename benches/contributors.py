@@ -2,66 +2,101 @@
 
 import math
 import os
-import re
 import sys
 
-LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 ELECTRONS_PER_FC = 1e-15 / 1.602176634e-19
 
+# Largest mismatch accepted between the device sum and the total output noise
+SUM_TOLERANCE = 0.02
 
-def read_totals(path):
-    """Return the integrated output noise of each generator and the 1 fC height."""
-    totals = {}
-    height = None
+
+def read_height(path):
+    """Return the pulse height for 1 fC, in volts."""
     with open(path) as handle:
         for line in handle:
-            match = LINE.match(line)
-            if not match:
-                continue
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise ValueError(f"unreadable value in {path}: {line.strip()}")
+            name, _, value = line.partition("=")
+            if name.strip() == "height_v":
+                height = float(value)
+                if not math.isfinite(height) or height <= 0:
+                    raise ValueError(f"no positive pulse height in {path}")
+                return height
+    raise ValueError(f"no pulse height in {path}")
+
+
+def read_spectra(path):
+    """Return the frequencies and every output noise density of an ASCII raw file."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path} is not an ASCII raw file")
+
+    names = []
+    for line in lines[start + 1:start + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise ValueError(f"unreadable variable line in {path}: {line.strip()}")
+        names.append(fields[1])
+
+    tokens = " ".join(lines[values + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path} holds {len(tokens)} numbers, not {points} points of {count}")
+    columns = [[] for _ in names]
+    for point in range(points):
+        row = tokens[point * (count + 1) + 1:(point + 1) * (count + 1)]
+        for column, text in zip(columns, row):
+            value = float(text)
             if not math.isfinite(value):
-                raise ValueError(f"non-finite value in {path}: {line.strip()}")
-            if name == "height_v":
-                height = value
-            elif name.startswith("onoise_total_"):
-                totals[name[len("onoise_total_"):]] = value
-    if height is None or height <= 0:
-        raise ValueError(f"no positive pulse height in {path}")
-    if not totals:
-        raise ValueError(f"no noise contributions in {path}")
-    return totals, height
+                raise ValueError(f"non-finite value in {path}")
+            column.append(value)
+    spectra = dict(zip(names, columns))
+    if "frequency" not in spectra or "onoise_spectrum" not in spectra:
+        raise ValueError(f"{path} has no output noise spectrum")
+    return spectra.pop("frequency"), spectra
 
 
-def devices(totals):
+def integrate(frequency, density):
+    """Integrated noise power of a density in V/sqrt(Hz), trapezoidal in frequency."""
+    return sum(
+        0.5 * (density[i] ** 2 + density[i + 1] ** 2) * (frequency[i + 1] - frequency[i])
+        for i in range(len(frequency) - 1)
+    )
+
+
+def devices(spectra):
     """Keep whole devices, dropping the generators listed under a device."""
-    names = sorted(totals)
-    return {
-        name: totals[name]
-        for name in names
+    names = sorted(name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum")
+    return [
+        name for name in names
         if not any(name.startswith(other + "_") for other in names if other != name)
-    }
+    ]
 
 
-def largest(totals, height, count=5):
+def largest(frequency, spectra, height, count=5):
     """Return the largest device contributions in electrons, largest first."""
-    ranked = sorted(devices(totals).items(), key=lambda item: item[1], reverse=True)
-    return [(name, value / height * ELECTRONS_PER_FC) for name, value in ranked[:count]]
+    powers = {name[len("onoise_"):]: integrate(frequency, spectra[name]) for name in devices(spectra)}
+    total = integrate(frequency, spectra["onoise_spectrum"])
+    if total <= 0 or abs(sum(powers.values()) / total - 1) > SUM_TOLERANCE:
+        raise ValueError("device contributions do not add up to the total output noise")
+    ranked = sorted(powers.items(), key=lambda item: item[1], reverse=True)
+    return [(name, math.sqrt(power) / height * ELECTRONS_PER_FC) for name, power in ranked[:count]]
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "contributors.txt")
     try:
-        totals, height = read_totals(path)
+        height = read_height(os.path.join(folder, "height.txt"))
+        frequency, spectra = read_spectra(os.path.join(folder, "spectra.raw"))
+        ranked = largest(frequency, spectra, height)
     except (OSError, ValueError) as error:
         print(f"contributors: {error}", file=sys.stderr)
         return 1
-    for rank, (name, electrons) in enumerate(largest(totals, height), start=1):
-        print(f"noise contributor {rank}: {name} {electrons:.1f} e-")
+    for rank, (name, electrons) in enumerate(ranked, start=1):
+        print(f"noise contributor {rank}: {name} {electrons:.0f} e-")
     return 0
 
 

@@ -9,8 +9,8 @@ Vcsa vdd vddcsa 0
 Iref vdd ibias 10u
 Rref vdd ibias 10meg
 
-Xbias ibias vgf vref vbl nbias vsink vcascn vcascp vload vcascl vdd 0 bias
-Xcsa in out vsink vcascn vcascp vload vcascl vddcsa 0 csa
+Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vdd 0 bias
+Xcsa in out vsink vcascp vload vfold vloadc nbias vddcsa 0 csa
 Xfeedback in out pz vgf 0 feedback
 
 * strip: 20 pF, 1.5 Mohm to vref, 5 nA leakage as a reverse-biased diode

@@ -1,4 +1,6 @@
 * noise
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/detector.spice
 
@@ -20,7 +22,11 @@ set num_threads=1
 noise v(out) Iq dec 20 1k 1g 1
 setplot noise2
 set onoise = "$&onoise_total"
-print all > contributors.txt
+
+* device spectra for the contributor list; the per-device totals of OSDI models are wrong in ngspice 45
+setplot noise1
+set filetype=ascii
+write spectra.raw
 
 * pulse height for 1 fC
 save v(out)
@@ -32,6 +38,6 @@ let height_mv = 1000*height
 let enc_e = $onoise/height*1e-15/1.602176634e-19
 echo "height_mv = $&height_mv"
 echo "enc_e = $&enc_e"
-echo "height_v = $&height" >> contributors.txt
+echo "height_v = $&height" > height.txt
 .endc
 .end

@@ -1,4 +1,6 @@
 * recovery
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/detector.spice
 

@@ -1,6 +1,7 @@
 """Noise contributor ranking of the noise bench."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,36 +16,30 @@ import contributors  # noqa: E402
 
 
 def test_known_ranking_and_scale():
-    totals, height = contributors.read_totals(CASES / "contributors_known.txt")
-    ranked = contributors.largest(totals, height)
-    names = [name for name, _ in ranked]
+    frequency, spectra = contributors.read_spectra(CASES / "noise_known" / "spectra.raw")
+    ranked = contributors.largest(frequency, spectra, 6.4e-3)
 
-    # generators under a device are folded into it
-    assert names == [
-        "n.xchannel.xcsa.xm1.nsg13_lv_pmos",
-        "r.xdet.rstrip",
-        "r.xchannel.rf1",
-    ]
+    # generators under a device are folded into it, largest first
+    assert [name for name, _ in ranked] == ["r.xdet.rstrip", "n.xm1.nsg13_lv_pmos"]
 
-    # 0.4 mV over 6.4 mV per fC is 1/16 fC, 390.1 e-
-    assert ranked[0][1] == pytest.approx(390.1, rel=1e-3)
+    # 4 nV/sqrt(Hz) over 1 MHz is 4 uV rms, 6.4 mV per fC: 3.9 e-
+    assert ranked[0][1] == pytest.approx(4e-6 / 6.4e-3 * 6241.509, rel=1e-6)
+    assert ranked[1][1] == pytest.approx(3e-6 / 6.4e-3 * 6241.509, rel=1e-6)
 
 
 def test_order_does_not_matter():
-    forward = {"a": 1.0, "b": 2.0}
-    backward = {"b": 2.0, "a": 1.0}
-    assert contributors.largest(forward, 1.0)[0][0] == "b"
-    assert contributors.largest(backward, 1.0)[0][0] == "b"
+    frequency = [0.0, 1.0]
+    forward = {"onoise_spectrum": [5.0, 5.0], "onoise_a": [3.0, 3.0], "onoise_b": [4.0, 4.0]}
+    backward = {"onoise_spectrum": [5.0, 5.0], "onoise_b": [4.0, 4.0], "onoise_a": [3.0, 3.0]}
+    assert contributors.largest(frequency, forward, 1.0)[0][0] == "b"
+    assert contributors.largest(frequency, backward, 1.0)[0][0] == "b"
 
 
-@pytest.mark.parametrize(
-    "case", ["contributors_garbled.txt", "contributors_no_height.txt", "absent.txt"]
-)
+@pytest.mark.parametrize("case", ["noise_garbled", "noise_unbalanced", "noise_no_height", "absent"])
 def test_bad_input_fails(case, tmp_path):
-    target = tmp_path / "contributors.txt"
     source = CASES / case
     if source.exists():
-        target.write_text(source.read_text())
+        shutil.copytree(source, tmp_path, dirs_exist_ok=True)
     result = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "contributors.py")],
         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
@@ -53,3 +48,4 @@ def test_bad_input_fails(case, tmp_path):
     )
     assert result.returncode != 0
     assert "contributors:" in result.stderr
+    assert "noise contributor" not in result.stdout

@@ -1,0 +1,15 @@
+* channel
+.subckt channel in out vref ibias vdd vss
+
+* bias distribution
+Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vdd vss bias
+
+* charge-sensitive amplifier with its feedback and pole-zero copies
+Xcsa in csaout vsink vcascp vload vfold vloadc nbias vdd vss csa
+Xfeedback in csaout d vgf vss feedback
+
+* CR-RC2 shaper
+Xdifferentiator csaout d sum vss differentiator
+Xintegrator1 sum vref v1 nbias vdd vss integrator1
+Xintegrator2 v1 vref vbl out nbias vdd vss integrator2
+.ends channel

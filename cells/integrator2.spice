@@ -1,0 +1,67 @@
+* integrator2
+.subckt integrator2 in ref bl out nbias vdd vss
+
+* Buffer vref
+xrefbuf ref refbuf refbuf nbias vdd vss opamp
+
+* Bias the level shifters
+* 10 uA copy of the bias diode into a PMOS diode
+xshiftref pbias nbias vss vss sg13_lv_nmos w=2u l=1u
+* 16 um2 and Vsg near 0.64 V at ss, -20 C, so each source keeps 0.28 V of headroom there
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
+xpsource1 blshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
+xpsource2 fbshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
+
+* Buffer vbl through level shifters
+* vbl sits below the NMOS pair's input range, so both inputs of the buffer are lifted by matched
+* PMOS followers (about 0.55 V) and the loop forces blbuf to vbl plus their mismatch
+* 40 um2 each for 0.5 mV sigma; bulk at vdd keeps the n-well capacitance off the feedback node
+xfollow1 vss bl blshift vdd sg13_lv_pmos w=20u l=2u
+xfollow2 vss blbuf fbshift vdd sg13_lv_pmos w=20u l=2u
+xblbuf blshift fbshift blbuf nbias vdd vss opamp
+* about 1.4 pF that bypasses the follower pole inside the buffer loop (from 31 to over 60 degrees)
+xbypass blbuf fbshift cap_cmim w=30u l=30u
+
+* Divide v1 against vbl
+* R and G2 R from 5 kOhm units, 2 and 11, so G2 = 5.5 is a ratio of matched parts
+xrin1 in in1 vss rppd w=1u l=19.2u b=0
+xrin2 in1 plus vss rppd w=1u l=19.2u b=0
+xrbl1 plus bl1 vss rppd w=1u l=19.2u b=0
+xrbl2 bl1 bl2 vss rppd w=1u l=19.2u b=0
+xrbl3 bl2 bl3 vss rppd w=1u l=19.2u b=0
+xrbl4 bl3 bl4 vss rppd w=1u l=19.2u b=0
+xrbl5 bl4 bl5 vss rppd w=1u l=19.2u b=0
+xrbl6 bl5 bl6 vss rppd w=1u l=19.2u b=0
+xrbl7 bl6 bl7 vss rppd w=1u l=19.2u b=0
+xrbl8 bl7 bl8 vss rppd w=1u l=19.2u b=0
+xrbl9 bl8 bl9 vss rppd w=1u l=19.2u b=0
+xrbl10 bl9 bl10 vss rppd w=1u l=19.2u b=0
+xrbl11 bl10 blbuf vss rppd w=1u l=19.2u b=0
+* about 3.46 pF; with the amplifier's 0.4 pF input this makes C2 (R || G2 R) = 32.8 ns
+xc2 plus vss cap_cmim w=48u l=48u
+
+* Amplify the difference
+xamp plus minus out nbias vdd vss opamp
+xrref1 refbuf ref1 vss rppd w=1u l=19.2u b=0
+xrref2 ref1 minus vss rppd w=1u l=19.2u b=0
+xrfb1 minus fb1 vss rppd w=1u l=19.2u b=0
+xrfb2 fb1 fb2 vss rppd w=1u l=19.2u b=0
+xrfb3 fb2 fb3 vss rppd w=1u l=19.2u b=0
+xrfb4 fb3 fb4 vss rppd w=1u l=19.2u b=0
+xrfb5 fb4 fb5 vss rppd w=1u l=19.2u b=0
+xrfb6 fb5 fb6 vss rppd w=1u l=19.2u b=0
+xrfb7 fb6 fb7 vss rppd w=1u l=19.2u b=0
+xrfb8 fb7 fb8 vss rppd w=1u l=19.2u b=0
+xrfb9 fb8 fb9 vss rppd w=1u l=19.2u b=0
+xrfb10 fb9 fb10 vss rppd w=1u l=19.2u b=0
+xrfb11 fb10 out vss rppd w=1u l=19.2u b=0
+* about 55 fF across G2 R that offsets the amplifier's input pole (from 65 to over 70 degrees)
+xlead minus out cap_cmim w=6u l=6u
+
+* Load the long nets
+xwin in vss cparasitic c=20f
+xwout out vss cparasitic c=20f
+xwref refbuf vss cparasitic c=10f
+xwbl blbuf vss cparasitic c=10f
+
+.ends integrator2
