@@ -11,6 +11,9 @@ Xdet strip in vref detector
 Xchannel in out vref ibias vdd 0 channel
 Cload out 0 1p
 
+* guess for the operating point, which otherwise fails to converge in some samples
+.nodeset v(in)={vdd-0.385}
+
 .options method=gear
 .control
 set num_threads=1

@@ -13,15 +13,9 @@ Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vdd 0 bias
 Xcsa in out vsink vcascp vload vfold vloadc nbias vddcsa 0 csa
 Xfeedback in out pz vgf 0 feedback
 
-* strip: 20 pF, 1.5 Mohm to vref, 5 nA leakage as a reverse-biased diode
-Cdet strip 0 20p
-Rbias strip vref 1.5meg
-Dleak strip leaktop dleak
-Vleak leaktop strip 1
-.model dleak d(is=5n n=1 xti=0 eg=0 cjo=0)
-Rstrip strip s1 42
-Rcable s1 s2 12.7
-Rinter s2 in 15
+* strip with its bias resistor, leakage and series resistors
+.include $ROOT/benches/detector.spice
+Xdet strip in vref detector
 
 * hole charge into the strip node, 10 ns with 1 ns edges
 Iqsmall 0 strip pulse(0 {qsmall/10n} {tsmall} 1n 1n 9n 1)
@@ -32,9 +26,14 @@ Cpz out pz 1p
 Rd pz dground 21k
 Edground dground 0 vref 0 1
 
+* input capacitance probe: out held at ac ground only for the ac run
+.param chold=1e-18
+Chold out 0 {chold}
+Iprobe 0 in dc 0 ac 1
+
 .control
 set num_threads=1
-save v(in) v(out) v(vref) v(xcsa.fold) v(pz) i(vcsa) @n.xcsa.xm1.nsg13_lv_pmos[ids]
+save v(in) v(out) v(vref) v(xcsa.fold) v(pz) i(vcsa) @n.xcsa.xm1.nsg13_lv_pmos[ids] @n.xcsa.xm3.nsg13_lv_nmos[vdss]
 tran 0.5n 8u 0 1n
 
 * rest levels just before the first charge
@@ -47,19 +46,23 @@ meas tran m1_a avg @n.xcsa.xm1.nsg13_lv_pmos[ids] from=1.5u to=1.95u
 meas tran csa_a avg i(vcsa) from=1.5u to=1.95u
 meas tran out_early avg v(out) from=0.5u to=0.6u
 meas tran base_large avg v(out) from=4.8u to=4.95u
+meas tran m3_vdsat avg @n.xcsa.xm3.nsg13_lv_nmos[vdss] from=1.5u to=1.95u
 
-* steps and the lowest output
-meas tran low_small min v(out) from=2u to=2.5u
+* steps, the 4 fC one read 40 ns after the charge starts, and the lowest output
+meas tran at_small find v(out) at=2.04u
 meas tran low_large min v(out) from=5u to=5.5u
 meas tran pz_low min v(pz) from=5u to=5.5u
 
 let vref_in_mv = (vref_v - in_v)*1e3
 let m1_ma = m1_a*1e3
 let csa_ma = csa_a*1e3
-let step4_mv = (out_v - low_small)*1e3
+let step4_mv = (out_v - at_small)*1e3
 let step15_mv = (base_large - low_large)*1e3
 let drift_mv = (out_v - out_early)*1e3
 let mpz_room_v = pz_low - low_large
+
+* room left to the NMOS cascode when out sits 150 mV below rest
+let m3_room_mv = (out_v - 0.15 - fold_v - m3_vdsat)*1e3
 echo "in_v = $&in_v"
 echo "out_v = $&out_v"
 echo "vref_in_mv = $&vref_in_mv"
@@ -71,5 +74,13 @@ echo "step15_mv = $&step15_mv"
 echo "out_min_v = $&low_large"
 echo "drift_mv = $&drift_mv"
 echo "mpz_room_v = $&mpz_room_v"
+echo "m3_room_mv = $&m3_room_mv"
+
+* total input capacitance CT at 1 MHz, with out held at ac ground
+alterparam chold=1
+reset
+ac lin 1 1meg 1meg
+let ct_pf = 1e12/(2*pi*1e6*abs(v(in)))
+echo "ct_pf = $&ct_pf"
 .endc
 .end

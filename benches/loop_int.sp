@@ -4,232 +4,68 @@
 .include $ROOT/cells/integrator2.spice
 
 * Supply, references and bias
+* vref moves with the supply from 0.62 V at 1.14 V to 0.94 V at 1.26 V, the ends of the
+* bias block's range, so both ends of the op-amps' input range are run hot and cold
+.param vrefdc={0.78 + 2.67*(vdd - 1.2)}
 vdd vdd 0 {vdd}
-vref ref 0 0.78
+vref ref 0 {vrefdc}
 vbl bl 0 0.25
-ibias 0 nbias 10u
-xdiode nbias nbias 0 0 sg13_lv_nmos w=2u l=1u
+
+* Shaper with every loop brought out
+* Each copy has its own bias diode, because a shared nbias couples the copies and
+* spoils the double injection. 9 kOhm stands for the CSA's closed-loop output resistance.
+.subckt shaper source ref bl out drive1 load1 drive2 load2 drive3 load3 drive4 load4 vdd vss
+ibias vss nbias 10u
+xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u
+rcsa source a 9k
+xd a d sum vss differentiator
+xint1 sum refout load1 drive1 nbias vdd vss integrator1
+xint2 load1 ref bl load2 drive2 load3 drive3 load4 drive4 refout nbias vdd vss integrator2
+cload load2 vss 1p
+.ends shaper
 
 * Shaper under a 40 mV falling step
-* 9 kOhm stands for the CSA's closed-loop output resistance
 vstep source 0 dc 0.6 pulse(0.6 0.56 100n 10n 10n 2u 4u)
-rcsa source a 9k
-xd a d sum 0 differentiator
-xint1 sum ref v1 nbias vdd 0 integrator1
-xint2 v1 ref bl out nbias vdd 0 integrator2
-cload out 0 1p
+xstep source ref bl out v1 v1 out out rb rb bb bb vdd 0 shaper
+vquiet quiet 0 0.6
 
-* Loop probes
-* Each probe repeats one cell with its loop opened between the op-amp output (drive) and
-* everything it feeds (load); keep them in step with integrator1 and integrator2.
-* Each probe has its own bias diode, because a shared nbias couples the copies and
-* spoils the double injection.
+* Loop probes, loops 1 and 2 for the integrators, 3 and 4 for the vref and vbl buffers
 * Copy a takes the series voltage and copy b the shunt current (Middlebrook's method).
+xp1a quiet ref bl o1a d1a l1a o1a o1a r1a r1a b1a b1a vdd 0 shaper
+vinject1a l1a d1a dc 0 ac 1
+xp1b quiet ref bl o1b d1b l1b o1b o1b r1b r1b b1b b1b vdd 0 shaper
+vsense1b l1b d1b dc 0
+iinject1b 0 l1b dc 0 ac 1
 
-* Integrator1 loop
-.subckt probe1 ref bl vdd vss load drive
-ibias vss nbias 10u
-xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u
-vsource source vss 0.6
-rcsa source a 9k
-xd a d sum vss differentiator
-xamp ref sum drive nbias vdd vss opamp
-xrf load sum vss rppd w=1u l=74.9u b=3
-xcf load sum cap_cmim w=16.7u l=16.7u
-xwsum sum vss cparasitic c=10f
-xwout load vss cparasitic c=20f
-xint2 load ref bl out nbias vdd vss integrator2
-cload out vss 1p
-.ends probe1
+xp2a quiet ref bl l2a v2a v2a d2a l2a r2a r2a b2a b2a vdd 0 shaper
+vinject2a l2a d2a dc 0 ac 1
+xp2b quiet ref bl l2b v2b v2b d2b l2b r2b r2b b2b b2b vdd 0 shaper
+vsense2b l2b d2b dc 0
+iinject2b 0 l2b dc 0 ac 1
 
-* Integrator2 loops, one subcircuit a loop
-.subckt probe2 ref bl vdd vss load drive
-ibias vss nbias 10u
-xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u
-vsource source vss 0.6
-rcsa source a 9k
-xd a d sum vss differentiator
-xint1 sum ref in nbias vdd vss integrator1
-xrefbuf ref refbuf refbuf nbias vdd vss opamp
-xshiftref pbias nbias vss vss sg13_lv_nmos w=2u l=1u
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xpsource1 blshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xpsource2 fbshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xfollow1 vss bl blshift vdd sg13_lv_pmos w=20u l=2u
-xfollow2 vss blbuf fbshift vdd sg13_lv_pmos w=20u l=2u
-xblbuf blshift fbshift blbuf nbias vdd vss opamp
-xbypass blbuf fbshift cap_cmim w=30u l=30u
-xrin1 in in1 vss rppd w=1u l=19.2u b=0
-xrin2 in1 plus vss rppd w=1u l=19.2u b=0
-xrbl1 plus bl1 vss rppd w=1u l=19.2u b=0
-xrbl2 bl1 bl2 vss rppd w=1u l=19.2u b=0
-xrbl3 bl2 bl3 vss rppd w=1u l=19.2u b=0
-xrbl4 bl3 bl4 vss rppd w=1u l=19.2u b=0
-xrbl5 bl4 bl5 vss rppd w=1u l=19.2u b=0
-xrbl6 bl5 bl6 vss rppd w=1u l=19.2u b=0
-xrbl7 bl6 bl7 vss rppd w=1u l=19.2u b=0
-xrbl8 bl7 bl8 vss rppd w=1u l=19.2u b=0
-xrbl9 bl8 bl9 vss rppd w=1u l=19.2u b=0
-xrbl10 bl9 bl10 vss rppd w=1u l=19.2u b=0
-xrbl11 bl10 blbuf vss rppd w=1u l=19.2u b=0
-xc2 plus vss cap_cmim w=48u l=48u
-xamp plus minus drive nbias vdd vss opamp
-xrref1 refbuf ref1 vss rppd w=1u l=19.2u b=0
-xrref2 ref1 minus vss rppd w=1u l=19.2u b=0
-xrfb1 minus fb1 vss rppd w=1u l=19.2u b=0
-xrfb2 fb1 fb2 vss rppd w=1u l=19.2u b=0
-xrfb3 fb2 fb3 vss rppd w=1u l=19.2u b=0
-xrfb4 fb3 fb4 vss rppd w=1u l=19.2u b=0
-xrfb5 fb4 fb5 vss rppd w=1u l=19.2u b=0
-xrfb6 fb5 fb6 vss rppd w=1u l=19.2u b=0
-xrfb7 fb6 fb7 vss rppd w=1u l=19.2u b=0
-xrfb8 fb7 fb8 vss rppd w=1u l=19.2u b=0
-xrfb9 fb8 fb9 vss rppd w=1u l=19.2u b=0
-xrfb10 fb9 fb10 vss rppd w=1u l=19.2u b=0
-xrfb11 fb10 load vss rppd w=1u l=19.2u b=0
-xlead minus load cap_cmim w=6u l=6u
-xwin in vss cparasitic c=20f
-xwout load vss cparasitic c=20f
-xwref refbuf vss cparasitic c=10f
-xwbl blbuf vss cparasitic c=10f
-cload load vss 1p
-.ends probe2
+xp3a quiet ref bl o3a v3a v3a o3a o3a d3a l3a b3a b3a vdd 0 shaper
+vinject3a l3a d3a dc 0 ac 1
+xp3b quiet ref bl o3b v3b v3b o3b o3b d3b l3b b3b b3b vdd 0 shaper
+vsense3b l3b d3b dc 0
+iinject3b 0 l3b dc 0 ac 1
 
-.subckt probe3 ref bl vdd vss load drive
-ibias vss nbias 10u
-xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u
-vsource source vss 0.6
-rcsa source a 9k
-xd a d sum vss differentiator
-xint1 sum ref in nbias vdd vss integrator1
-xrefbuf ref load drive nbias vdd vss opamp
-xshiftref pbias nbias vss vss sg13_lv_nmos w=2u l=1u
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xpsource1 blshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xpsource2 fbshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xfollow1 vss bl blshift vdd sg13_lv_pmos w=20u l=2u
-xfollow2 vss blbuf fbshift vdd sg13_lv_pmos w=20u l=2u
-xblbuf blshift fbshift blbuf nbias vdd vss opamp
-xbypass blbuf fbshift cap_cmim w=30u l=30u
-xrin1 in in1 vss rppd w=1u l=19.2u b=0
-xrin2 in1 plus vss rppd w=1u l=19.2u b=0
-xrbl1 plus bl1 vss rppd w=1u l=19.2u b=0
-xrbl2 bl1 bl2 vss rppd w=1u l=19.2u b=0
-xrbl3 bl2 bl3 vss rppd w=1u l=19.2u b=0
-xrbl4 bl3 bl4 vss rppd w=1u l=19.2u b=0
-xrbl5 bl4 bl5 vss rppd w=1u l=19.2u b=0
-xrbl6 bl5 bl6 vss rppd w=1u l=19.2u b=0
-xrbl7 bl6 bl7 vss rppd w=1u l=19.2u b=0
-xrbl8 bl7 bl8 vss rppd w=1u l=19.2u b=0
-xrbl9 bl8 bl9 vss rppd w=1u l=19.2u b=0
-xrbl10 bl9 bl10 vss rppd w=1u l=19.2u b=0
-xrbl11 bl10 blbuf vss rppd w=1u l=19.2u b=0
-xc2 plus vss cap_cmim w=48u l=48u
-xamp plus minus out nbias vdd vss opamp
-xrref1 load ref1 vss rppd w=1u l=19.2u b=0
-xrref2 ref1 minus vss rppd w=1u l=19.2u b=0
-xrfb1 minus fb1 vss rppd w=1u l=19.2u b=0
-xrfb2 fb1 fb2 vss rppd w=1u l=19.2u b=0
-xrfb3 fb2 fb3 vss rppd w=1u l=19.2u b=0
-xrfb4 fb3 fb4 vss rppd w=1u l=19.2u b=0
-xrfb5 fb4 fb5 vss rppd w=1u l=19.2u b=0
-xrfb6 fb5 fb6 vss rppd w=1u l=19.2u b=0
-xrfb7 fb6 fb7 vss rppd w=1u l=19.2u b=0
-xrfb8 fb7 fb8 vss rppd w=1u l=19.2u b=0
-xrfb9 fb8 fb9 vss rppd w=1u l=19.2u b=0
-xrfb10 fb9 fb10 vss rppd w=1u l=19.2u b=0
-xrfb11 fb10 out vss rppd w=1u l=19.2u b=0
-xlead minus out cap_cmim w=6u l=6u
-xwin in vss cparasitic c=20f
-xwout out vss cparasitic c=20f
-xwref load vss cparasitic c=10f
-xwbl blbuf vss cparasitic c=10f
-cload out vss 1p
-.ends probe3
-
-.subckt probe4 ref bl vdd vss load drive
-ibias vss nbias 10u
-xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u
-vsource source vss 0.6
-rcsa source a 9k
-xd a d sum vss differentiator
-xint1 sum ref in nbias vdd vss integrator1
-xrefbuf ref refbuf refbuf nbias vdd vss opamp
-xshiftref pbias nbias vss vss sg13_lv_nmos w=2u l=1u
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xpsource1 blshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xpsource2 fbshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xfollow1 vss bl blshift vdd sg13_lv_pmos w=20u l=2u
-xfollow2 vss load fbshift vdd sg13_lv_pmos w=20u l=2u
-xblbuf blshift fbshift drive nbias vdd vss opamp
-xbypass load fbshift cap_cmim w=30u l=30u
-xrin1 in in1 vss rppd w=1u l=19.2u b=0
-xrin2 in1 plus vss rppd w=1u l=19.2u b=0
-xrbl1 plus bl1 vss rppd w=1u l=19.2u b=0
-xrbl2 bl1 bl2 vss rppd w=1u l=19.2u b=0
-xrbl3 bl2 bl3 vss rppd w=1u l=19.2u b=0
-xrbl4 bl3 bl4 vss rppd w=1u l=19.2u b=0
-xrbl5 bl4 bl5 vss rppd w=1u l=19.2u b=0
-xrbl6 bl5 bl6 vss rppd w=1u l=19.2u b=0
-xrbl7 bl6 bl7 vss rppd w=1u l=19.2u b=0
-xrbl8 bl7 bl8 vss rppd w=1u l=19.2u b=0
-xrbl9 bl8 bl9 vss rppd w=1u l=19.2u b=0
-xrbl10 bl9 bl10 vss rppd w=1u l=19.2u b=0
-xrbl11 bl10 load vss rppd w=1u l=19.2u b=0
-xc2 plus vss cap_cmim w=48u l=48u
-xamp plus minus out nbias vdd vss opamp
-xrref1 refbuf ref1 vss rppd w=1u l=19.2u b=0
-xrref2 ref1 minus vss rppd w=1u l=19.2u b=0
-xrfb1 minus fb1 vss rppd w=1u l=19.2u b=0
-xrfb2 fb1 fb2 vss rppd w=1u l=19.2u b=0
-xrfb3 fb2 fb3 vss rppd w=1u l=19.2u b=0
-xrfb4 fb3 fb4 vss rppd w=1u l=19.2u b=0
-xrfb5 fb4 fb5 vss rppd w=1u l=19.2u b=0
-xrfb6 fb5 fb6 vss rppd w=1u l=19.2u b=0
-xrfb7 fb6 fb7 vss rppd w=1u l=19.2u b=0
-xrfb8 fb7 fb8 vss rppd w=1u l=19.2u b=0
-xrfb9 fb8 fb9 vss rppd w=1u l=19.2u b=0
-xrfb10 fb9 fb10 vss rppd w=1u l=19.2u b=0
-xrfb11 fb10 out vss rppd w=1u l=19.2u b=0
-xlead minus out cap_cmim w=6u l=6u
-xwin in vss cparasitic c=20f
-xwout out vss cparasitic c=20f
-xwref refbuf vss cparasitic c=10f
-xwbl load vss cparasitic c=10f
-cload out vss 1p
-.ends probe4
-
-* Inject into each loop
-xprobe1a ref bl vdd 0 load1a drive1a probe1
-vinject1a load1a drive1a dc 0 ac 1
-xprobe1b ref bl vdd 0 load1b drive1b probe1
-vsense1b load1b drive1b dc 0
-iinject1b 0 load1b dc 0 ac 1
-xprobe2a ref bl vdd 0 load2a drive2a probe2
-vinject2a load2a drive2a dc 0 ac 1
-xprobe2b ref bl vdd 0 load2b drive2b probe2
-vsense2b load2b drive2b dc 0
-iinject2b 0 load2b dc 0 ac 1
-xprobe3a ref bl vdd 0 load3a drive3a probe3
-vinject3a load3a drive3a dc 0 ac 1
-xprobe3b ref bl vdd 0 load3b drive3b probe3
-vsense3b load3b drive3b dc 0
-iinject3b 0 load3b dc 0 ac 1
-xprobe4a ref bl vdd 0 load4a drive4a probe4
-vinject4a load4a drive4a dc 0 ac 1
-xprobe4b ref bl vdd 0 load4b drive4b probe4
-vsense4b load4b drive4b dc 0
-iinject4b 0 load4b dc 0 ac 1
+xp4a quiet ref bl o4a v4a v4a o4a o4a r4a r4a d4a l4a vdd 0 shaper
+vinject4a l4a d4a dc 0 ac 1
+xp4b quiet ref bl o4b v4b v4b o4b o4b r4b r4b d4b l4b vdd 0 shaper
+vsense4b l4b d4b dc 0
+iinject4b 0 l4b dc 0 ac 1
 
 .control
 set num_threads=1
-save v(v1) v(out) v(load1a) v(drive1a) i(vsense1b) v(load2a) v(drive2a) i(vsense2b) v(load3a) v(drive3a) i(vsense3b) v(load4a) v(drive4a) i(vsense4b)
+save v(v1) v(out) v(l1a) v(d1a) i(vsense1b) v(l2a) v(d2a) i(vsense2b) v(l3a) v(d3a) i(vsense3b) v(l4a) v(d4a) i(vsense4b)
 
 * Combine the two injections into the loop gain
 * tv = -v(drive)/v(load) with the voltage, ti = i(into drive)/i(into load) with the current
 ac dec 40 10k 2g
+let buffer_pm = 1000
+let buffer_loops = 0
 foreach loop 1 2 3 4
-  let tv = -v(drive{$loop}a)/v(load{$loop}a)
+  let tv = -v(d{$loop}a)/v(l{$loop}a)
   let ti = i(vsense{$loop}b)/(1 - i(vsense{$loop}b))
   let t = (tv*ti - 1)/(tv + ti + 2)
   let t_db = db(t)
@@ -252,9 +88,22 @@ foreach loop 1 2 3 4
     if $loop = 4
       echo "pm_blbuf_deg = $&pm"
     end
+    if $loop > 2
+      let buffer_loops = buffer_loops + 1
+      if pm < buffer_pm
+        let buffer_pm = pm
+      end
+    end
   else
     echo "loop $loop: no unity-gain crossing"
   end
+end
+
+* Report the weaker of the two buffer loops
+if buffer_loops = 2
+  echo "buffer_pm_deg = $&buffer_pm"
+else
+  echo "buffer loops not measured"
 end
 
 * Measure the step response

@@ -14,6 +14,9 @@ Cload out 0 1p
 * 1 fC of holes in a 10 ns trapezoid, also the noise input
 Iq 0 strip dc 0 ac 1 PULSE(0 0.1u 100n 1n 1n 9n 1)
 
+* guess for the operating point, which otherwise fails to converge in some samples
+.nodeset v(in)={vdd-0.385}
+
 .options method=gear
 .control
 set num_threads=1

@@ -15,6 +15,9 @@ Cload out 0 1p
 .param qfc=4
 Iq 0 strip PULSE(0 {qfc*1e-15/10e-9} 100n 1n 1n 9n 1)
 
+* guess for the operating point, which otherwise fails to converge in some samples
+.nodeset v(in)={vdd-0.385}
+
 .options method=gear
 .control
 set num_threads=1

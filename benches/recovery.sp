@@ -14,10 +14,13 @@ Cload out 0 1p
 * 15 fC of holes in a 10 ns trapezoid
 Iq 0 strip PULSE(0 1.5u 100n 1n 1n 9n 1)
 
+* guess for the operating point, which otherwise fails to converge in some samples
+.nodeset v(in)={vdd-0.385}
+
 .options method=gear
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vref)
 tran 0.5n 6u 0 2n
 
 * last time out leaves a 1 % band about its baseline
@@ -27,6 +30,13 @@ let band = 0.01*(top - base)
 let excursion = abs(v(out) - base)
 meas tran tleave when excursion=band cross=last
 meas tran endexcursion find excursion at=6u
+* disturbance of vref by the pulse
+meas tran vrefrest avg v(vref) from=50n to=100n
+let vrefshift = abs(v(vref) - vrefrest)
+meas tran vrefpeak max vrefshift from=100n to=6u
+let vref_step_mv = 1000*vrefpeak
+echo "vref_step_mv = $&vref_step_mv"
+
 let recovery_us = 1e6*(tleave - 100n)
 let band_mv = 1000*band
 if endexcursion < band

@@ -22,15 +22,15 @@ set settled = "$&v(out)"
 
 * power-up from zero, coarse steps
 save v(out)
-tran 20n 400u 0 50n uic
+tran 20n 600u 0 50n uic
 let excursion = abs(v(out) - $settled)
 meas tran tleave when excursion=2m cross=last
-meas tran endexcursion find excursion at=400u
+meas tran endexcursion find excursion at=600u
 let startup_us = 1e6*tleave
 if endexcursion < 2m
   echo "startup_us = $&startup_us"
 else
-  echo "out not within 2 mV of its operating point at 400 us"
+  echo "out not within 2 mV of its operating point at 600 us"
 end
 .endc
 .end

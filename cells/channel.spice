@@ -10,6 +10,6 @@ Xfeedback in csaout d vgf vss feedback
 
 * CR-RC2 shaper
 Xdifferentiator csaout d sum vss differentiator
-Xintegrator1 sum vref v1 nbias vdd vss integrator1
-Xintegrator2 v1 vref vbl out nbias vdd vss integrator2
+Xintegrator1 sum vrefout v1 v1 nbias vdd vss integrator1
+Xintegrator2 v1 vref vbl out out vrefbuf vrefbuf vblbuf vblbuf vrefout nbias vdd vss integrator2
 .ends channel

@@ -14,7 +14,7 @@ XC9 d a cap_cmim w=8.1u l=8.1u
 XC10 d a cap_cmim w=8.1u l=8.1u
 
 * Rd: (Rd + Ro)*Cpz sets tau, with Ro the CSA's closed-loop output resistance
-XRd d y vss rppd w=1u l=90u b=0
+XRd d y vss rppd w=1u l=87.5u b=0
 
 * wire from the capacitor array to the first summing node
 XCw d vss cparasitic c=10f

@@ -1,14 +1,17 @@
 * integrator1
-.subckt integrator1 sum ref out nbias vdd vss
+.subckt integrator1 sum ref out drive nbias vdd vss
 
 * Integrate against the reference
-xamp ref sum out nbias vdd vss opamp
+* Tie ref to integrator2's refout, the buffered vref, so that buffer's offset cancels in out.
+* The amplifier output (drive) reaches the feedback network (out) only at the level above, so
+* that a testbench can open the loop there.
+xamp ref sum drive nbias vdd vss opamp
 
 * Set the gain and the pole
-* about 78 kOhm, 2.6 times the 30 kOhm of Rd plus the CSA output
+* about 78 kOhm, 2.4 times Rd plus the CSA output, for about 140 mV at the shaper output from a 40 mV step
 xrf out sum vss rppd w=1u l=74.9u b=3
 * about 0.42 pF for Rf1 Cf1 = 32.8 ns
-xcf out sum cap_cmim w=16.7u l=16.7u
+xcf out sum cap_cmim w=16.53u l=16.53u
 
 * Load the long nets
 xwsum sum vss cparasitic c=10f

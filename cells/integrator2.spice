@@ -1,8 +1,17 @@
 * integrator2
-.subckt integrator2 in ref bl out nbias vdd vss
+.subckt integrator2 in ref bl out drive refbuf refdrive blbuf bldrive refout nbias vdd vss
 
 * Buffer vref
-xrefbuf ref refbuf refbuf nbias vdd vss opamp
+* Each amplifier output (drive, refdrive, bldrive) reaches its load (out, refbuf, blbuf) only at
+* the level above, so that a testbench can open each loop there.
+xrefbuf ref refbuf refdrive nbias vdd vss buffer
+
+* Filter the buffered vref for integrator1
+* refout feeds the + input of integrator1, so this buffer's offset cancels in out. The 320 kHz
+* filter keeps the signal current of the R network below off that input, where it would raise
+* the gain by up to 8 % through the buffer's output resistance.
+xrfilter refbuf refout vss rppd w=0.5u l=195u b=0
+xcfilter refout vss cap_cmim w=57.7u l=57.7u
 
 * Bias the level shifters
 * 10 uA copy of the bias diode into a PMOS diode
@@ -14,12 +23,12 @@ xpsource2 fbshift pbias vdd vdd sg13_lv_pmos w=8u l=2u
 
 * Buffer vbl through level shifters
 * vbl sits below the NMOS pair's input range, so both inputs of the buffer are lifted by matched
-* PMOS followers (about 0.55 V) and the loop forces blbuf to vbl plus their mismatch
-* 40 um2 each for 0.5 mV sigma; bulk at vdd keeps the n-well capacitance off the feedback node
+* PMOS followers (0.53 to 0.61 V) and the loop forces blbuf to vbl plus their mismatch
+* 40 um2 each for 0.5 mV sigma, bulk at vdd to keep the n-well capacitance off the feedback node
 xfollow1 vss bl blshift vdd sg13_lv_pmos w=20u l=2u
 xfollow2 vss blbuf fbshift vdd sg13_lv_pmos w=20u l=2u
-xblbuf blshift fbshift blbuf nbias vdd vss opamp
-* about 1.4 pF that bypasses the follower pole inside the buffer loop (from 31 to over 60 degrees)
+xblbuf blshift fbshift bldrive nbias vdd vss buffer
+* about 1.4 pF that bypasses the follower's pole inside the buffer loop
 xbypass blbuf fbshift cap_cmim w=30u l=30u
 
 * Divide v1 against vbl
@@ -37,11 +46,12 @@ xrbl8 bl7 bl8 vss rppd w=1u l=19.2u b=0
 xrbl9 bl8 bl9 vss rppd w=1u l=19.2u b=0
 xrbl10 bl9 bl10 vss rppd w=1u l=19.2u b=0
 xrbl11 bl10 blbuf vss rppd w=1u l=19.2u b=0
-* about 3.46 pF; with the amplifier's 0.4 pF input this makes C2 (R || G2 R) = 32.8 ns
-xc2 plus vss cap_cmim w=48u l=48u
+* about 3.46 pF, which with the amplifier's input (about 0.23 pF gate to bulk, the gate-source part is
+* bootstrapped by the loop) makes C2 (R || G2 R) about 31 ns
+xc2 plus vss cap_cmim w=47.52u l=47.52u
 
 * Amplify the difference
-xamp plus minus out nbias vdd vss opamp
+xamp plus minus drive nbias vdd vss opamp
 xrref1 refbuf ref1 vss rppd w=1u l=19.2u b=0
 xrref2 ref1 minus vss rppd w=1u l=19.2u b=0
 xrfb1 minus fb1 vss rppd w=1u l=19.2u b=0
@@ -55,8 +65,9 @@ xrfb8 fb7 fb8 vss rppd w=1u l=19.2u b=0
 xrfb9 fb8 fb9 vss rppd w=1u l=19.2u b=0
 xrfb10 fb9 fb10 vss rppd w=1u l=19.2u b=0
 xrfb11 fb10 out vss rppd w=1u l=19.2u b=0
-* about 55 fF across G2 R that offsets the amplifier's input pole (from 65 to over 70 degrees)
-xlead minus out cap_cmim w=6u l=6u
+* about 120 fF across G2 R, about half of what cancels the pole of R || G2 R with the amplifier's input
+* capacitance, because the rest speeds the pulse and still leaves 60 degrees in the loop
+xlead minus out cap_cmim w=9u l=9u
 
 * Load the long nets
 xwin in vss cparasitic c=20f

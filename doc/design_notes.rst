@@ -41,3 +41,57 @@ Sink current 1.73 mA instead of 1.55 mA
 
 Fold node in triode at ss and cold
   After ``vref`` was retuned the fold node fell to 0.14 V at ss, 1.14 V, −20 °C, because one chain current sets both the M1 replica's current density and the level-shift drops. The level-shift resistors were resized to the measured 40 µA chain current.
+
+CSA loop gain of 4
+  The first CSA had an open-loop gain of about 1100, because the 1.5 mA fold sink has gds/I near 0.5 /V at its 0.3 V of drain voltage and the NMOS cascode had gm·ro near 21. With CT ≈ 26 pF and Cf = 100 fF the feedback factor is 1/260, so the loop gain was about 4, only 80 % of the charge reached Cf, and the loop crossed over at 1.4 to 7.5 MHz. The NMOS cascode M3 is now boosted by a PMOS-pair amplifier (B1) that holds the fold node at ``vfold``, and the load cascode by a second booster (B2) behind NMOS level shifters. The open-loop gain is 83 to 91 dB over the five corners and the loop gain at 10 kHz 56 to 61 dB (``loop_csa``). A single-NMOS regulated cascode was not used, because it would lift the fold node to a gate-source voltage, which the ss and cold corner cannot afford.
+
+Operating point latched with the output at vdd
+  After M1 took the budget's size, its replica in the bias cell still had the old width, so M1 at ``in`` ≈ ``vref`` could supply the whole sink in triode. The replica M1r is now scaled with M1.
+
+Loop crossover at 8 MHz with the boosters
+  A boosted cascode at ``out`` looks like its direct capacitance plus 1/(R·ω) of the booster, which with M3 at 400/0.5 µm and M4c at 300 µm came to 1.15 pF. M3 is now 120/0.4 µm, M4c 150 µm, and B1's tail 135 µA.
+
+Load in triode at ff and hot
+  The budget's M1 raises ``in`` and ``out`` to about 1.0 and 0.86 V at ff, 85 °C, leaving 0.40 V for the load resistor, the load and its cascode. The load current went from 0.3 to 0.2 mA, the load device was widened, and its resistor takes 70 mV.
+
+vref − in down to 2.9 mV
+  The sink replica's drain sits at ``outr``, so channel-length modulation gave it about 10 % more current than the sink. M1r now takes its current from six fingers of the fold sink on the same filtered ``vsink`` gate, so an error in the sink gate is shared with M1.
+
+vref − in spread of 0.945 mV
+  M1's current spread by 2.2 % because the sink and load currents passed through small 10/2 µm mirrors. With M1r fed from fingers of the sink itself, σ(vref − in) is 0.424 mV over 30 samples at tt (``csa_dc``), against the 0.6 mV of design-review finding R8.
+
+ENC of 956 e- with an unfiltered cascode gate
+  ``vcascp`` was only decoupled, and the noise of M2's gate reaches the fold node through M1's output conductance (M1 is 0.13 µm long). The mirror and its reference device each added about 340 e-. A 1 MΩ and 20 pF filter on ``vcascp`` brought the channel to 773 e- at tt.
+
+Booster loops with 36 to 45° of margin
+  The fold and mirror poles sat near 300 MHz with B1 crossing at 140 MHz. Cc3 (about 1 pF) and Cc4 (about 0.2 pF) bring both booster loops to 56 to 67°.
+
+B1 noise of 207 e- at ff and hot
+  The booster's pair noise reaches ``out`` through the fold node's roughly 2 kΩ. B1 was doubled to 135 µA with a wider pair and B2 cut to 20 µA, which leaves B1 at 148 e- and B2 at 83 e-.
+
+Channel operating point at ss and cold
+  The whole channel's operating point did not converge at ss, 1.14 V, −20 °C (gmin and source stepping both failed, with NaN on every node). A 1 TΩ shunt from every node to ground (``rshunt=1e12``, in the configuration's simulator options) lets it converge. The shunt carries 1 pA per volt against the 5 nA leakage, so it moves no figure.
+
+Bias start-up waiting for leakage
+  At ss, 1.14 V, −20 °C the channel sat with the sink gate at 0 V for about 150 µs after the supply ramp. The NMOS cascode gate ``ncasc`` was fed from the PMOS master, whose own NMOS cascode hangs from ``ncasc``, so neither could start until leakage charged the node. ``ncasc`` is now fed from vdd through a 49 kΩ rppd, which needs no other current to start. The ``startup`` bench then settles in 269 µs there, set by the 40 µs filter on the sink gate.
+
+Op-amp and integrators
+----------------------
+
+Op-amp gain of 9 dB
+  The PMOS mirror of the first trial (8/2 µm) ran in strong inversion with 0.70 V across its gate, which left the input pair's drains 12 to 45 mV above its source, in triode. The mirror became 120/1.2 µm in weak inversion and the input pair was widened.
+
+Loop gain that read 1 at −180° over decades
+  The probe copies in the integrator loop bench shared one nbias diode of about 10 kΩ, and the sinks' gate-drain capacitance coupled the copies. Each probe copy got its own bias diode, and each op-amp a 1 pF decoupling capacitor on nbias.
+
+integrator2 with 39° of phase margin
+  The op-amp's input capacitance (about 0.6 pF) against R ∥ G2·R (8.5 kΩ) put a pole near 30 MHz inside the loop. A 55 fF lead capacitor across G2·R cancels it.
+
+vbl buffer with 11 to 31° of phase margin
+  The pole of the PMOS level shifter at the op-amp's − input sat inside the loop. A 1.4 pF bypass from the buffer output to the shifted node, and the followers' bulk at vdd, give it more than 60°.
+
+Follower margin of 34° at ss and cold
+  With Rz near 2.6 kΩ the compensation zero flattened the gain and pushed the crossover to about 250 MHz. Rz is now 2.1 kΩ with Cc = 1.84 pF.
+
+Systematic offset of 0.85 mV at ff and hot
+  The second stage's source-gate voltage did not match the mirror's. The driver went from 200 to 160 µm wide, which keeps the offset within 0.36 mV at all five corners.
