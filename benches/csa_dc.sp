@@ -31,6 +31,9 @@ Edground dground 0 vref 0 1
 Chold out 0 {chold}
 Iprobe 0 in dc 0 ac 1
 
+* guess for the operating point, which otherwise fails to converge at some corners
+.nodeset v(in)={vdd-0.385}
+
 .control
 set num_threads=1
 save v(in) v(out) v(vref) v(xcsa.fold) v(pz) i(vcsa) @n.xcsa.xm1.nsg13_lv_pmos[ids] @n.xcsa.xm3.nsg13_lv_nmos[vdss]

@@ -95,3 +95,30 @@ Follower margin of 34° at ss and cold
 
 Systematic offset of 0.85 mV at ff and hot
   The second stage's source-gate voltage did not match the mirror's. The driver went from 200 to 160 µm wide, which keeps the offset within 0.36 mV at all five corners.
+
+Shaper delay of 28 ns
+  The shaper alone peaked 97.5 ns after a step at tt, against 69.3 ns with ideal amplifiers, and the added delay ranged from 23 to 36 ns over the corners. integrator2's loop crossed near 9 MHz, because the op-amp's 1.84 pF compensation was sized for unity-gain followers. The two DC followers now use their own ``buffer`` cell, and ``opamp`` has 0.66 pF, a 140 µA tail and a 200 µA second stage (about 300 MHz). The added delay is 11 ns at tt and 7.8 to 15.6 ns over the corners.
+
+Op-amp offset of 0.60 mV σ
+  A 150 µm² input pair left the threshold mismatch dominant. The pair is 360 µm² and the mirror 240 µm², which gives 0.43 mV σ over 30 samples.
+
+Op-amp gain of 41 dB at a 0.94 V input
+  At ff and 85 °C the mirror's W/L of 40 set a high source-gate voltage, which left the input pair 0.11 V of drain-source voltage. Pair and mirror W/L of 62 and 60 leave 0.13 V and 46 dB.
+
+integrator2 margin of 45 to 58° at the ff corners
+  The pole of R ∥ G2·R (8.5 kΩ) with about 1 pF at the − input sat near the crossover. The zero resistor went to 7.3 kΩ and the lead capacitor to 122 fF, which costs about 3 ns of delay.
+
+Buffer loops at 34 to 48°
+  A 0.29 pF compensation capacitor was too small for the 40 µA output stage. 1 pF and 5.2 kΩ give 74 to 92°.
+
+Gain 7.6 % high at ff and hot
+  integrator1's + input took the buffered vref straight from the buffer that also sinks integrator2's input-network current. At a 0.94 V input the buffer's output resistance is about 0.3 kΩ, so the signal current moved integrator1's reference, a weak positive feedback that raised the gain by up to 8 % (17 % in the whole channel at ff_hot, where vref reaches 1.01 V). integrator1 now takes the buffered vref through a 100 kΩ and 5 pF filter, which keeps the offset cancellation at DC. The channel's gain spread fell from 32.9 to 42.1 mV/fC to 31.3 to 38.4 mV/fC.
+
+Loop probes copied from the cells
+  The integrator loop bench repeated the integrators' devices by hand, in order to open each loop. The integrators now bring each amplifier output (``drive``, ``refdrive``, ``bldrive``) out as a port apart from its load, the channel ties them together, and the bench opens each loop between the two ports of unmodified cells.
+
+Baseline σ of 8.3 mV
+  ``vbl`` was a PMOS copy of ibias through 25 kΩ. The NMOS and PMOS mirror errors of the copy added up to 2 % of the current, 5.1 mV σ of ``vbl``, which reaches ``out`` one to one. ``vbl`` is now 5/24 of vdd from 24 matched 25 kΩ rppd units (2 µA), with 0.2 mV σ, and the baseline σ is 5.35 mV over 30 samples. The baseline now moves with the supply by 0.21 V/V, which is common to every channel on the chip.
+
+Operating point failing in some samples
+  Even with the shunt, the channel's operating point failed to converge in one of 30 mismatch samples and at one corner after small changes, with NaN on every node. A ``.nodeset`` of ``in`` at vdd − 0.385 V in each channel bench gives Newton a start near the solution, and every corner and sample then converges.
