@@ -16,23 +16,23 @@ The input transistor is sized analytically. The EKV transconductance interpolati
 
 Every figure below comes from the schematic netlists (transistors, the kit's rppd and cap_cmim, estimated wire loads), simulated by `signoff sim signoff/bodrin.toml BENCH --corner CORNER` at the five corners of the configuration (`make corners`; the baseline from `make mc`). The CSA is not drawn yet, so no figure is extracted.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Function, 4 fC pulse (`pulse`) | 70 to 210 mV | 139.0 mV | 125.3 mV at ss_hot | met |
-| ENC (`noise`) | ≤ 900 e- | 821 e- | 976 e- at ff_hot | **not met** |
-| ENC at typical, stretch (`noise`) | ≤ 700 e- | 821 e- | | not met, gates nothing |
-| Peaking time, 4 fC (`pulse`) | 72 to 108 ns | 88.4 ns | 106.3 ns at ss_hot, 74.0 ns at ff_cold | met |
-| Gain, 4 fC (`pulse`) | 29.75 to 40.25 mV/fC | 34.7 | 31.3 at ss_hot, 38.4 at ff_cold | met |
-| INL, 0.5 to 15 fC (`linearity`) | ≤ 2 % | 0.52 % | 0.76 % at ff_cold | met |
-| Baseline σ, 30 samples (`baseline`) | ≤ 8 mV | 5.35 mV | tt only | met |
-| Recovery after 15 fC (`recovery`) | ≤ 3 µs | 0.32 µs | 0.47 µs at ff_hot | met |
-| Supply power (`power`) | ≤ 4 mW | 3.12 mW | tt only | met |
-| CSA loop phase margin (`loop_csa`) | ≥ 60° | 117° | 111° at ss_cold | met |
-| integrator1 phase margin (`loop_int`) | ≥ 60° | 93° | 72° at ss_cold | met |
-| integrator2 phase margin (`loop_int`) | ≥ 60° | 73° | 60.8° at ff_hot | met |
-| Start-up from a supply ramp (`startup`) | ≤ 500 µs | 239 µs | 280 µs at ss_hot | met |
-| vref disturbance by 15 fC (`recovery`) | ≤ 1 mV | 0.02 mV | 0.04 mV at ff_cold | met |
-| Model against .noise (`model`) | ≤ 15 % | | | not built |
+| Row | Limit | tt | Worst corner | Status | Run |
+|---|---|---|---|---|---|
+| Function, 4 fC pulse (`pulse`) | 70 to 210 mV | 139.0 mV | 125.3 mV at ss_hot | met | `make corners` |
+| ENC (`noise`) | ≤ 900 e- | 821 e- | 976 e- at ff_hot | **not met** | `make corners` |
+| ENC at typical, stretch (`noise`) | ≤ 700 e- | 821 e- | | not met, gates nothing | `make corners` |
+| Peaking time, 4 fC (`pulse`) | 72 to 108 ns | 88.4 ns | 106.3 ns at ss_hot, 74.0 ns at ff_cold | met | `make corners` |
+| Gain, 4 fC (`pulse`) | 29.75 to 40.25 mV/fC | 34.7 | 31.3 at ss_hot, 38.4 at ff_cold | met | `make corners` |
+| INL, 0.5 to 15 fC (`linearity`) | ≤ 2 % | 0.52 % | 0.76 % at ff_cold | met | `make corners` |
+| Baseline σ, 30 samples (`baseline`) | ≤ 8 mV | 5.35 mV | tt only | met | `make mc` |
+| Recovery after 15 fC (`recovery`) | ≤ 3 µs | 0.32 µs | 0.47 µs at ff_hot | met | `make corners` |
+| Supply power (`power`) | ≤ 4 mW | 3.12 mW | tt only | met | `make typ` |
+| CSA loop phase margin (`loop_csa`) | ≥ 60° | 117° | 111° at ss_cold | met | `make corners` |
+| integrator1 phase margin (`loop_int`) | ≥ 60° | 93° | 72° at ss_cold | met | `make corners` |
+| integrator2 phase margin (`loop_int`) | ≥ 60° | 73° | 60.8° at ff_hot | met | `make corners` |
+| Start-up from a supply ramp (`startup`) | ≤ 500 µs | 239 µs | 280 µs at ss_hot | met | `make corners` |
+| vref disturbance by 15 fC (`recovery`) | ≤ 1 mV | 0.02 mV | 0.04 mV at ff_cold | met | `make corners` |
+| Model against .noise (`model`) | ≤ 15 % | | | not built | none |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 
