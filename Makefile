@@ -11,8 +11,10 @@ CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
 BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MC_BENCHES := baseline opamp_ac csa_dc
+CROSSINGS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_wcs
+CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
 
-.PHONY: all budget typ corners mc test check signoff pending clean
+.PHONY: all budget typ corners mc crossings test check signoff pending clean
 
 all: typ
 
@@ -30,7 +32,7 @@ typ-%:
 corners: $(foreach bench,$(BENCHES),$(addprefix corner-$(bench)-,$(CORNERS)))
 
 corner-%:
-	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*))
+	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/corners/$*
 
 # mismatch, 30 fixed-seed samples at typical
 mc: $(addprefix mc-,$(MC_BENCHES))
@@ -38,22 +40,30 @@ mc: $(addprefix mc-,$(MC_BENCHES))
 mc-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30
 
+# the crossing corners, outside the sign-off
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
+
+crossing-%:
+	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
+
 test:
 	$(PYTHON) -m pytest -v tests
 
 # sign-off of every configuration, then the open items
 signoff:
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test budget signoff
 
 clean:
 	rm -rf build

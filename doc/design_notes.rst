@@ -122,3 +122,17 @@ Baseline σ of 8.3 mV
 
 Operating point failing in some samples
   Even with the shunt, the channel's operating point failed to converge in one of 30 mismatch samples and at one corner after small changes, with NaN on every node. A ``.nodeset`` of ``in`` at vdd − 0.385 V in each channel bench gives Newton a start near the solution, and every corner and sample then converges.
+
+ENC at ff and hot
+-----------------
+
+The channel misses the specification's 900 e- at ff, 1.26 V, 85 °C. The rppd and cap_cmim corners (bcs) shorten the shaper's τ by ×0.81 there, which raises the series noise by about 11 %, while the peaking-time window allows no longer nominal τ because ss, 85 °C with wcs passives already peaks at 106 ns. The fold sink, its degeneration and the two boosters also add more than the budget's 171 e- for the sink and cascodes at 85 °C. The row stays in the pending list with its best figure. Each attempt so far is recorded below.
+
+Attempt 1, the present design
+  ENC is 821 e- at tt and 976 e- at ff_hot (``noise``). The largest contributors at ff_hot are M1 (641 e-), the strip, interconnect and cable resistors (409, 245 and 225 e-), and the fold sink (239 e-). The budget expected 410 e- from M1 at 85 °C.
+
+Attempt 2, more current and drain voltage in M1
+  M1 had only 0.14 V of drain-source voltage at ff_hot, below its 0.15 V saturation voltage, so gm/gds was about 12. Lengthening the ``vcascp`` replica resistor gave M1 0.24 V and brought ff_hot to 949 e- (804 e- at tt). M1 at 1.5 mA (the budget's 4420 µm, the sink at 1.75 mA, M1's replica rescaled) then reached 909 e- at ff_hot and 769 e- at tt. It was not kept, because it broke two rows at tt: σ(vref − in) rose to 0.73 mV against 0.6 mV, since M1's current is the sink's minus the load's and both mirror errors reach it, and one baseline sample no longer converged. ss, −20 °C kept only 1 mV of room at the NMOS cascode, and ff_cold's peaking time fell to 72.4 ns. Doubling the cascode booster's current gained only 4 e-. The resistors, integrators and feedback current alone add up to about 614 e- at ff_hot, so more CSA current alone cannot reach 880 e- within the 4 mW limit.
+
+Budget targets missed at typical
+  The plan's ENC budget of 730 e- at typical is missed by about 90 e- (821 e-, ``noise`` at tt). M1 alone gives 541 e- where the budget expects 543, and the strip resistors 466 e- against 441, so most of the excess comes from the fold sink and its degeneration (about 250 e- together against 137), the boosters and the load. The plan's 2.5 mW is missed too (3.12 mW, ``power`` at tt, against the specification's 4 mW), because the two shaper op-amps draw 0.37 mA each for their 300 MHz and the two buffers with the level shifter another 0.18 mA, against 0.4 mA for the whole shaper in the plan.

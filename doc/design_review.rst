@@ -61,4 +61,46 @@ The channel plan was reviewed before any circuit existed, by reading and hand ca
 Runs outside the sign-off
 -------------------------
 
-The crossing corners (ff at 1.14 V and 85 °C, and each process corner with the opposite passive corner) are not run yet. They are listed in ``signoff/pending``.
+The channel benches ran once at the crossing corners of ``benches/crossings.toml`` (``make crossings``). The table gives the figures that decide the rows. Every figure not shown is within its limit, and the failures are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (mV/fC)
+     - Peaking (ns)
+     - ENC (e-)
+     - INL (%)
+     - Weakest loop (°)
+   * - ff, 1.14 V, 85 °C, bcs
+     - 30.7
+     - 88.0
+     - **978**
+     - 1.21
+     - 60.5 (integrator2)
+   * - ss, 1.14 V, 85 °C, bcs
+     - 35.9
+     - 81.2
+     - **995**
+     - 0.59
+     - 61.1 (integrator2)
+   * - ss, 1.14 V, −20 °C, bcs
+     - 38.2
+     - 74.2
+     - 793
+     - 0.75
+     - 65.9 (integrator2)
+   * - ff, 1.26 V, −20 °C, wcs
+     - 32.9
+     - 97.9
+     - 697
+     - 0.28
+     - 67.4 (integrator1)
+   * - ff, 1.26 V, 85 °C, wcs
+     - **27.3**
+     - **112.3**
+     - 856
+     - 0.74
+     - 77.7 (integrator2)
+
+At ff, 1.14 V, 85 °C (case R2 and C1) the 15 fC pulse peaks at 0.78 V, well below vdd − 0.15 V, and vref moves by 0.03 mV during it. ff with wcs passives at 85 °C is late and low because the CSA loop crosses over at only 15 MHz there while the wcs rppd and cap_cmim lengthen τ by ×1.21.

@@ -32,9 +32,16 @@ Every figure below comes from the schematic netlists (transistors, the kit's rpp
 | integrator2 phase margin (`loop_int`) | ≥ 60° | 73° | 60.8° at ff_hot | met | `make corners` |
 | Start-up from a supply ramp (`startup`) | ≤ 500 µs | 239 µs | 280 µs at ss_hot | met | `make corners` |
 | vref disturbance by 15 fC (`recovery`) | ≤ 1 mV | 0.02 mV | 0.04 mV at ff_cold | met | `make corners` |
+| vref above in (`csa_dc`) | 5 to 15 mV | 9.4 mV | 8.05 mV at ff_cold, 11.0 mV at ss_hot | met | `make corners` |
+| σ of vref above in, 30 samples (`csa_dc`) | ≤ 0.6 mV | 0.52 mV | tt only | met | `make mc` |
+| CSA open-loop gain (`loop_csa`) | ≥ 80 dB | 88.4 dB | 83.1 dB at ss_hot | met | `make corners` |
+| σ of the op-amp offset, 30 samples (`opamp_ac`) | ≤ 0.5 mV | 0.43 mV | tt only | met | `make mc` |
+| Buffer loop phase margin (`loop_int`) | ≥ 60° | 83° | 74° at ff_hot | met | `make corners` |
 | Model against .noise (`model`) | ≤ 15 % | | | not built | none |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+The rows from the start-up row down are the project's own, beside the specification's. Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+
+At the crossing corners (`make crossings`), ENC reaches 978 e- at ff, 1.14 V, 85 °C and 995 e- at ss, 85 °C with bcs passives, and ff, 85 °C with wcs passives peaks at 112.3 ns with a gain of 27.3 mV/fC. Every other figure there is within its limit.
 
 ## Using it
 
@@ -47,6 +54,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 | `make budget CDET=20p TPEAK=90n` | Fits the EKV model to the kit, prints the noise budget and the chosen input width, length and current, and writes `build/budget/budget.json`. |
 | `make corners` | Runs every bench at every corner. |
 | `make mc` | Runs the mismatch benches with 30 fixed-seed samples at typical. |
+| `make crossings` | Runs the channel benches once at the crossing corners of `benches/crossings.toml` (ff at 1.14 V and 85 °C, and each process corner with the opposite passive corner), outside the sign-off. |
 
 `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
