@@ -22,23 +22,23 @@ all: typ
 budget:
 	$(PYTHON) -m bodrin.budget --cdet $(CDET) --tpeak $(TPEAK)
 
-# every bench at the typical corner
+# every bench at the typical corner; a missed row is printed, and only make check gates
 typ: $(addprefix typ-,$(BENCHES))
 
 typ-%:
-	$(SIGNOFF) sim $(CONFIG) $* --corner tt
+	-$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
 # every bench at every corner
 corners: $(foreach bench,$(BENCHES),$(addprefix corner-$(bench)-,$(CORNERS)))
 
 corner-%:
-	$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/corners/$*
+	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/corners/$*
 
 # mismatch, 30 fixed-seed samples at typical
 mc: $(addprefix mc-,$(MC_BENCHES))
 
 mc-%:
-	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30
+	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30
 
 # the crossing corners, outside the sign-off
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))

@@ -30,6 +30,7 @@ Every figure below comes from the schematic netlists (transistors, the kit's rpp
 | CSA loop phase margin (`loop_csa`) | ≥ 60° | 117° | 111° at ss_cold | met | `make corners` |
 | integrator1 phase margin (`loop_int`) | ≥ 60° | 93° | 72° at ss_cold | met | `make corners` |
 | integrator2 phase margin (`loop_int`) | ≥ 60° | 73° | 60.8° at ff_hot | met | `make corners` |
+| Model against .noise (`model`) | ≤ 15 % | | | not built | none |
 | Start-up from a supply ramp (`startup`) | ≤ 500 µs | 239 µs | 280 µs at ss_hot | met | `make corners` |
 | vref disturbance by 15 fC (`recovery`) | ≤ 1 mV | 0.02 mV | 0.04 mV at ff_cold | met | `make corners` |
 | vref above in (`csa_dc`) | 5 to 15 mV | 9.4 mV | 8.05 mV at ff_cold, 11.0 mV at ss_hot | met | `make corners` |
@@ -37,7 +38,6 @@ Every figure below comes from the schematic netlists (transistors, the kit's rpp
 | CSA open-loop gain (`loop_csa`) | ≥ 80 dB | 88.4 dB | 83.1 dB at ss_hot | met | `make corners` |
 | σ of the op-amp offset, 30 samples (`opamp_ac`) | ≤ 0.5 mV | 0.43 mV | tt only | met | `make mc` |
 | Buffer loop phase margin (`loop_int`) | ≥ 60° | 83° | 74° at ff_hot | met | `make corners` |
-| Model against .noise (`model`) | ≤ 15 % | | | not built | none |
 
 The rows from the start-up row down are the project's own, beside the specification's. Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 
