@@ -31,7 +31,7 @@ Every figure below comes from the schematic netlists (transistors, the kit's rpp
 | integrator1 phase margin (`loop_int`) | ≥ 60° | 93° | 72° at ss_cold | met | `make corners` |
 | integrator2 phase margin (`loop_int`) | ≥ 60° | 73° | 60.8° at ff_hot | met | `make corners` |
 | Model against .noise (`model`) | ≤ 15 % | | | not built | none |
-| Start-up from a supply ramp (`startup`) | ≤ 500 µs | 239 µs | 280 µs at ss_hot | met | `make corners` |
+| Start-up from a supply ramp (`startup`) | ≤ 300 µs | 239 µs | 280 µs at ss_hot | met | `make corners` |
 | vref disturbance by 15 fC (`recovery`) | ≤ 1 mV | 0.02 mV | 0.04 mV at ff_cold | met | `make corners` |
 | vref above in (`csa_dc`) | 5 to 15 mV | 9.4 mV | 8.05 mV at ff_cold, 11.0 mV at ss_hot | met | `make corners` |
 | σ of vref above in, 30 samples (`csa_dc`) | ≤ 0.6 mV | 0.52 mV | tt only | met | `make mc` |
