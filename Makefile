@@ -1,7 +1,8 @@
 # Bodrin channel
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 CONFIG := signoff/bodrin.toml
 CDET ?= 20p
 TPEAK ?= 90n
@@ -18,8 +19,14 @@ CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
 
 all: typ
 
+# private Python environment from requirements.txt
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # input transistor sizing
-budget:
+budget: $(VENV)/installed
 	$(PYTHON) -m bodrin.budget --cdet $(CDET) --tpeak $(TPEAK)
 
 # every bench at the typical corner; a missed row is printed, and only make check gates
@@ -46,7 +53,7 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(
 crossing-%:
 	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -v tests
 
 # sign-off of every configuration, then the open items

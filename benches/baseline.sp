@@ -1,18 +1,6 @@
 * baseline
-.include $ROOT/cells/integrator1.spice
-.include $ROOT/cells/integrator2.spice
-.include $ROOT/cells/channel.spice
-.include $ROOT/benches/detector.spice
-
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-Xdet strip in vref detector
-Xchannel in out vref ibias vdd 0 channel
-Cload out 0 1p
-
-* guess for the operating point, which otherwise fails to converge in some samples
-.nodeset v(in)={vdd-0.385}
+.include $ROOT/benches/channel_bench.spice
 
 .options method=gear
 .control

@@ -1,21 +1,9 @@
 * noise
-.include $ROOT/cells/integrator1.spice
-.include $ROOT/cells/integrator2.spice
-.include $ROOT/cells/channel.spice
-.include $ROOT/benches/detector.spice
-
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-Xdet strip in vref detector
-Xchannel in out vref ibias vdd 0 channel
-Cload out 0 1p
+.include $ROOT/benches/channel_bench.spice
 
 * 1 fC of holes in a 10 ns trapezoid, also the noise input
 Iq 0 strip dc 0 ac 1 PULSE(0 0.1u 100n 1n 1n 9n 1)
-
-* guess for the operating point, which otherwise fails to converge in some samples
-.nodeset v(in)={vdd-0.385}
 
 .options method=gear
 .control

@@ -1,22 +1,10 @@
 * pulse
-.include $ROOT/cells/integrator1.spice
-.include $ROOT/cells/integrator2.spice
-.include $ROOT/cells/channel.spice
-.include $ROOT/benches/detector.spice
-
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-Xdet strip in vref detector
-Xchannel in out vref ibias vdd 0 channel
-Cload out 0 1p
+.include $ROOT/benches/channel_bench.spice
 
 * 4 fC of holes in a 10 ns trapezoid
 .param qfc=4
 Iq 0 strip PULSE(0 {qfc*1e-15/10e-9} 100n 1n 1n 9n 1)
-
-* guess for the operating point, which otherwise fails to converge in some samples
-.nodeset v(in)={vdd-0.385}
 
 .options method=gear
 .control

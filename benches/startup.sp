@@ -1,16 +1,8 @@
 * startup
-.include $ROOT/cells/integrator1.spice
-.include $ROOT/cells/integrator2.spice
-.include $ROOT/cells/channel.spice
-.include $ROOT/benches/detector.spice
 
 * supply ramp over 1 us; the dc value serves the operating point
 Vdd vdd 0 dc {vdd} PWL(0 0 1u {vdd})
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-Xdet strip in vref detector
-Xchannel in out vref ibias vdd 0 channel
-Cload out 0 1p
+.include $ROOT/benches/channel_bench.spice
 
 .options method=gear
 .control
