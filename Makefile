@@ -11,11 +11,13 @@ BLOCK_BENCHES := csa_dc bias_dc opamp_ac loop_csa loop_int
 CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
 BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-MC_BENCHES := baseline opamp_ac csa_dc
+MC_BENCHES := baseline opamp_ac csa_dc recovery
 CROSSINGS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
+RECORD_BENCHES := leakage supply
+RECORD_CORNERS := tt ff_hot
 
-.PHONY: all budget typ corners mc crossings test check signoff pending clean
+.PHONY: all budget typ corners mc crossings records test check signoff pending clean
 
 all: typ
 
@@ -52,6 +54,12 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(
 
 crossing-%:
 	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
+
+# leakage and supply records, outside the sign-off
+records: $(foreach bench,$(RECORD_BENCHES),$(addprefix record-$(bench)-,$(RECORD_CORNERS)))
+
+record-%:
+	-$(SIGNOFF) sim benches/records.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/records/$*
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v tests

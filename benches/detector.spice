@@ -1,4 +1,8 @@
 * detector
+
+* leakage current, which the leakage record steps
+.param ileak=5n
+
 .subckt detector strip pad bias
 * strip capacitance and bias resistor
 Cdet strip 0 20p
@@ -8,7 +12,7 @@ Rbias strip bias 1.5meg
 Eback back 0 strip 0 1
 Vback cathode back 1
 Dleak strip cathode dleak
-.model dleak D(IS=5n N=1 XTI=0 EG=0 CJO=0)
+.model dleak D(IS={ileak} N=1 XTI=0 EG=0 CJO=0)
 
 * strip, cable and interconnect
 Rstrip strip n1 42
