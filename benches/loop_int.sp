@@ -3,20 +3,16 @@
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
 
-* Supply, references and bias
-* vref moves with the supply from 0.62 V at 1.14 V to 0.94 V at 1.26 V, the ends of the
-* bias block's range, so both ends of the op-amps' input range are run hot and cold
-.param vrefdc={0.78 + 2.67*(vdd - 1.2)}
+* Supply
 vdd vdd 0 {vdd}
-vref ref 0 {vrefdc}
-vbl bl 0 0.25
 
 * Shaper with every loop brought out
-* Each copy has its own bias diode, because a shared nbias couples the copies and
-* spoils the double injection. 9 kOhm stands for the CSA's closed-loop output resistance.
-.subckt shaper source ref bl out drive1 load1 drive2 load2 drive3 load3 drive4 load4 vdd vss
-ibias vss nbias 10u
-xdiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u
+* Each copy has its own bias cell, fed like the channel's, because a shared nbias couples the
+* copies and spoils the double injection. 9 kOhm stands for the CSA's closed-loop output resistance.
+.subckt shaper source out drive1 load1 drive2 load2 drive3 load3 drive4 load4 vdd vss
+iref vdd ibias 10u
+rref vdd ibias 10meg
+xbias ibias vgf ref bl nbias vsink vcascp vload vfold vloadc vdd vss bias
 rcsa source a 9k
 xd a d sum vss differentiator
 xint1 sum refout load1 drive1 nbias vdd vss integrator1
@@ -26,38 +22,38 @@ cload load2 vss 1p
 
 * Shaper under a 40 mV falling step
 vstep source 0 dc 0.6 pulse(0.6 0.56 100n 10n 10n 2u 4u)
-xstep source ref bl out v1 v1 out out rb rb bb bb vdd 0 shaper
+xstep source out v1 v1 out out rb rb bb bb vdd 0 shaper
 vquiet quiet 0 0.6
 
 * Loop probes, loops 1 and 2 for the integrators, 3 and 4 for the vref and vbl buffers
 * Copy a takes the series voltage and copy b the shunt current (Middlebrook's method).
-xp1a quiet ref bl o1a d1a l1a o1a o1a r1a r1a b1a b1a vdd 0 shaper
+xp1a quiet o1a d1a l1a o1a o1a r1a r1a b1a b1a vdd 0 shaper
 vinject1a l1a d1a dc 0 ac 1
-xp1b quiet ref bl o1b d1b l1b o1b o1b r1b r1b b1b b1b vdd 0 shaper
+xp1b quiet o1b d1b l1b o1b o1b r1b r1b b1b b1b vdd 0 shaper
 vsense1b l1b d1b dc 0
 iinject1b 0 l1b dc 0 ac 1
 
-xp2a quiet ref bl l2a v2a v2a d2a l2a r2a r2a b2a b2a vdd 0 shaper
+xp2a quiet l2a v2a v2a d2a l2a r2a r2a b2a b2a vdd 0 shaper
 vinject2a l2a d2a dc 0 ac 1
-xp2b quiet ref bl l2b v2b v2b d2b l2b r2b r2b b2b b2b vdd 0 shaper
+xp2b quiet l2b v2b v2b d2b l2b r2b r2b b2b b2b vdd 0 shaper
 vsense2b l2b d2b dc 0
 iinject2b 0 l2b dc 0 ac 1
 
-xp3a quiet ref bl o3a v3a v3a o3a o3a d3a l3a b3a b3a vdd 0 shaper
+xp3a quiet o3a v3a v3a o3a o3a d3a l3a b3a b3a vdd 0 shaper
 vinject3a l3a d3a dc 0 ac 1
-xp3b quiet ref bl o3b v3b v3b o3b o3b d3b l3b b3b b3b vdd 0 shaper
+xp3b quiet o3b v3b v3b o3b o3b d3b l3b b3b b3b vdd 0 shaper
 vsense3b l3b d3b dc 0
 iinject3b 0 l3b dc 0 ac 1
 
-xp4a quiet ref bl o4a v4a v4a o4a o4a r4a r4a d4a l4a vdd 0 shaper
+xp4a quiet o4a v4a v4a o4a o4a r4a r4a d4a l4a vdd 0 shaper
 vinject4a l4a d4a dc 0 ac 1
-xp4b quiet ref bl o4b v4b v4b o4b o4b r4b r4b d4b l4b vdd 0 shaper
+xp4b quiet o4b v4b v4b o4b o4b r4b r4b d4b l4b vdd 0 shaper
 vsense4b l4b d4b dc 0
 iinject4b 0 l4b dc 0 ac 1
 
 .control
 set num_threads=1
-save v(v1) v(out) v(l1a) v(d1a) i(vsense1b) v(l2a) v(d2a) i(vsense2b) v(l3a) v(d3a) i(vsense3b) v(l4a) v(d4a) i(vsense4b)
+save v(v1) v(out) v(xstep.ref) v(l1a) v(d1a) i(vsense1b) v(l2a) v(d2a) i(vsense2b) v(l3a) v(d3a) i(vsense3b) v(l4a) v(d4a) i(vsense4b)
 
 * Combine the two injections into the loop gain
 * tv = -v(drive)/v(load) with the voltage, ti = i(into drive)/i(into load) with the current
@@ -122,6 +118,8 @@ if (v1_max > 0) & (out_max > 0)
   echo "v1_peak_mv = $&v1_peak"
   echo "out_peak_mv = $&out_peak"
   echo "out_base_v = $&out_base"
+  let vref_v = v(xstep.ref)[0]
+  echo "vref_v = $&vref_v"
   * Take the peak time midway between the crossings 1 uV below the maximum
   let level = out_max - 1u
   let t_rise = -1

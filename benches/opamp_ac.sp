@@ -1,41 +1,45 @@
 * opamp open loop and offset
 
-* Supply and bias
+* Supplies, one for each block so that each current can be read
 vdd vdd 0 {vdd}
-ibias 0 nbias 10u
-xdiode nbias nbias 0 0 sg13_lv_nmos w=2u l=1u
+vddbias vddbias 0 {vdd}
+vddbuffer vddbuffer 0 {vdd}
 
-* Follower at 0.78 V, opened for ac
+* Bias cell with the channel's reference current
+iref vddbias ibias 10u
+rref vddbias ibias 10meg
+xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vddbias 0 bias
+
+* Follower at vref, opened for ac
 * The inductor closes the loop at dc only, so the operating point is the follower's and the
 * ac source between the grounded capacitor and the - input measures the open-loop gain.
-vin inp 0 0.78
-xdut inp inn out nbias vdd 0 opamp
+xdut vref inn out nbias vdd 0 opamp
 lbreak out return 1meg
 cbreak return 0 1
 vprobe return inn dc 0 ac 1
 
 * Load of integrator2
-* 1 pF of next stage, and G2 R + R to the virtual ground at the - input
+* 1 pF of next stage, and G2 R + R to the virtual ground at the - input, blocked at dc
+* so that the follower carries no load current
 cload out 0 1p
-rfeedback out minus 65k
-vminus minus 0 0.7
+rfeedback out minus 97.5k
+cminus minus 0 1
 
-* Buffer follower at 0.78 V, loaded like the vref buffer
-vddbuffer vddbuffer 0 {vdd}
-vinbuffer inbuffer 0 0.78
-xbuffer inbuffer outbuffer outbuffer nbias vddbuffer 0 buffer
-rbuffer outbuffer minusbuffer 10k
-vminusbuffer minusbuffer 0 0.7
+* vref buffer at vref, loaded like integrator2's reference input
+xbuffer vref outbuffer outbuffer nbias vddbuffer 0 refbuffer
+rbuffer outbuffer minusbuffer 15k
+cminusbuffer minusbuffer 0 1
 
 .control
 set num_threads=1
-save v(out) v(inp) v(inn) i(vdd) v(outbuffer) v(inbuffer) i(vddbuffer)
+save v(out) v(inn) v(vref) i(vdd) v(outbuffer) i(vddbuffer)
 op
-let vos = 1000*(v(out) - v(inp))
+let vos = 1000*(v(out) - v(vref))
 let iq = -1e6*i(vdd)
+echo "vref_v = $&v(vref)"
 echo "vos_mv = $&vos"
 echo "iq_ua = $&iq"
-let buffer_vos = 1000*(v(outbuffer) - v(inbuffer))
+let buffer_vos = 1000*(v(outbuffer) - v(vref))
 let buffer_iq = -1e6*i(vddbuffer)
 echo "buffer_vos_mv = $&buffer_vos"
 echo "buffer_iq_ua = $&buffer_iq"
@@ -46,21 +50,18 @@ let gain_db = db(gain)
 let phase = 180/pi*cph(gain)
 let a0 = -1
 let fu = -1
-let fn = -1
-let phase_n = 0
+let phase_u = 0
 meas ac a0 find gain_db at=10
 meas ac fu when gain_db=0
-
-* Take the margin at integrator2's noise gain of 6.5 (16.3 dB)
-* The amplifier is not compensated for unity gain, so the margin at 0 dB means nothing here.
-meas ac fn when gain_db=16.26
-meas ac phase_n find phase when gain_db=16.26
-if (fu > 0) & (fn > 0) & (a0 > 0)
+meas ac phase_u find phase when gain_db=0
+* Report the margin at unity gain into this load
+* The integrators feed back through networks that add phase, so their margins come from loop_int.
+if (fu > 0) & (a0 > 0)
   let gbw = fu/1e6
-  let pm = 180 + phase_n
+  let pm = 180 + phase_u
   echo "a0_db = $&a0"
   echo "gbw_mhz = $&gbw"
-  echo "pm_deg = $&pm"
+  echo "unity_pm_deg = $&pm"
 else
   echo "gain crossings not found"
 end

@@ -8,7 +8,7 @@ Iq 0 strip PULSE(0 1.5u 100n 1n 1n 9n 1)
 .options method=gear
 .control
 set num_threads=1
-save v(out) v(vref)
+save v(out) v(xchannel.vrefbuf)
 tran 0.5n 6u 0 2n
 
 * last time out leaves a 1 % band about its baseline
@@ -18,9 +18,9 @@ let band = 0.01*(top - base)
 let excursion = abs(v(out) - base)
 meas tran tleave when excursion=band cross=last
 meas tran endexcursion find excursion at=6u
-* disturbance of vref by the pulse
-meas tran vrefrest avg v(vref) from=50n to=100n
-let vrefshift = abs(v(vref) - vrefrest)
+* disturbance of the buffered vref, which integrator2's difference amplifier subtracts
+meas tran vrefrest avg v(xchannel.vrefbuf) from=50n to=100n
+let vrefshift = abs(v(xchannel.vrefbuf) - vrefrest)
 meas tran vrefpeak max vrefshift from=100n to=6u
 let vref_step_mv = 1000*vrefpeak
 echo "vref_step_mv = $&vref_step_mv"

@@ -123,6 +123,36 @@ Baseline σ of 8.3 mV
 Operating point failing in some samples
   Even with the shunt, the channel's operating point failed to converge in one of 30 mismatch samples and at one corner after small changes, with NaN on every node. A ``.nodeset`` of ``in`` at vdd − 0.385 V in each channel bench gives Newton a start near the solution, and every corner and sample then converges.
 
+Input pairs in triode at ff and hot
+  vref follows the input transistor's source-gate voltage, so the shaper's amplifiers see their common mode at vdd − 0.25 V at ff, 1.26 V, 85 °C (vref 1.01 V) and at vdd − 0.49 V at ss, 1.14 V, −20 °C. With diode-connected PMOS mirrors the pairs' drains sat a full source-gate voltage below vdd: integrator1's pair had 96 mV of drain-source voltage against 165 mV of saturation voltage, the vref buffer's pair 59 mV against 172 mV, and the buffered vref sat 22 mV low. The mirror gate of every op-amp and buffer now hangs from a resistive divider below the mirror's drain (0.25 of vdd − gate in the op-amp, 0.23 in the buffers), with a matched divider from the first-stage output to the driver gate, so the drains sit about 0.2 V higher while the loads stay in moderate inversion. ``shaper_dc`` prints the least drain-source voltage above saturation over the 87 devices of the op-amps, buffers and vbl level shifter: 28.8 mV at ff_hot (integrator2's load) and 50 to 111 mV at the other corners.
+
+Miller capacitor at the divided driver gate
+  With the compensation capacitor moved from the first-stage output to the driver gate, the first stage's current reached it only through the 16 kΩ divider resistor below about 5 MHz, where the first stage's own output resistance (about 15 kΩ, estimated) took half of it. The integrator step response lost 14 % of its peak (``loop_int``, ff_hot). The capacitor stays at the first-stage output, and a 3.9 pF capacitor across the divider resistor carries the signal to the driver.
+
+Integrator loops with 29 to 49° at ss and cold
+  After the input pair became weakly inverted (W/L 250), the 7.3 kΩ zero resistor put the compensation zero near 20 MHz, the loop gain of integrator1 stayed flat between 20 and 100 MHz and crossed over at 220 to 250 MHz, where the output pole costs its phase (``loop_int``, ss_cold). A 1.6 kΩ zero resistor with 1 pF brings every integrator loop to 71° or more at the five corners.
+
+integrator2's noise above 30 MHz
+  ENC at ff_hot had 198 e- from integrator2, most of it between 30 MHz and 1 GHz (``noise``, contributors integrated by band), because the whole filter capacitor sat at the + input and the amplifier's own noise saw a noise gain of 1 + G2 up to the loop bandwidth. A capacitor across each G2 R (about 0.37 pF, equal on both sides of the difference amplifier) now sets the pole, so the noise gain falls to about 2 above 5 MHz. integrator2 gives 91 e- at ff_hot and 83 e- at tt.
+
+Shaper noise from the mirror loads
+  The op-amp's PMOS loads gave more noise than the input pair (integrator1 at ff_hot: load 81 e-, pair 58 e-), because the kit's PMOS has a thermal noise factor near 1.4 in moderate inversion. The level-shifted mirror cannot give the loads more overdrive at ff and hot, where it has only about 0.27 V, so the noise was cut at the pair instead: W/L 250 gives 1.4 times the gm of W/L 62 at the same current and half the gate capacitance on the summing node. integrator1 gives 97 e- at ff_hot, of which Rf1 gives 72 e-. A 714 µm² pair was tried for the offset spread (0.37 mV σ) and dropped, because its gate capacitance on integrator1's summing node raised the amplifier's noise gain and the channel's ENC by 12 e- at ff_hot.
+
+Buffered vref moving 2.7 mV during 15 fC
+  Read on ``vrefbuf`` rather than on the bias cell's vref, the disturbance of a 15 fC pulse was 2.9 mV at tt with the former buffer and 2.7 to 3.3 mV (tt, ff_hot) with a level-shifted one of about 100 µA (``recovery``). integrator2's reference input draws about 8 µA more during the pulse, and that follower had 87 Ω at low frequency and 280 Ω at 5.6 MHz (an ac current into ``vrefbuf`` at tt). The vref buffer is now its own cell (``refbuffer``, 60 µA tail and 80 µA output stage), and the divider resistors of integrator2 are 7.5 kΩ units instead of 5 kΩ. The disturbance is 0.43 to 0.79 mV over the five corners.
+
+vbl buffer output stage at ss and hot
+  The vbl buffer's output sits at vbl, 0.24 V, where a copy of the bias diode keeps only 21 mV above its saturation voltage at ss, 1.14 V, 85 °C (``shaper_dc``). The output stage now sinks its current through a 6 kΩ rppd, which has no saturation voltage, and the buffer's loop margin rose to 82° or more.
+
+Channel operating point at ff and cold with a short buffer driver
+  A 64/0.5 µm buffer driver made the channel's operating point fail to converge at ff, 1.26 V, −20 °C (``pulse``, timestep too small), while 128/1 µm and 96/0.75 µm converged at every corner. The buffer driver is 96/0.75 µm.
+
+Start-up delayed by the refout filter
+  A 1 MΩ resistor in the 5 pF filter that feeds integrator1's reference delayed the start-up at ss_hot from 280 to 297 µs, because refout lags the slowly settling vref. The resistor is 330 kΩ (282 µs). Its noise gives 30 e- at ff_hot, against 36 e- at 100 kΩ.
+
+Gain at ff and hot restored
+  With the vref buffer's pair in triode at ff_hot, the buffered vref followed the signal current of the difference amplifier and lowered the gain there to 31.4 mV/fC with a peaking time of 86.5 ns (``pulse``). With the buffer in saturation the gain is 36.5 mV/fC and the peaking time 82.2 ns. The shorter pulse raises the series noise at ff_hot, so ENC there went from 976 to 984 e- although the shaper's own share fell from 245 to 133 e-.
+
 ENC at ff and hot
 -----------------
 

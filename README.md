@@ -62,7 +62,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 
 | Path | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block. Leaf cells: `csa`, `feedback`, `differentiator`, `opamp`, `buffer`, `bias`. Levels above: `integrator1`, `integrator2`, `channel`. |
+| `cells/` | One SPICE subcircuit a block. Leaf cells: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`. Levels above: `integrator1`, `integrator2`, `channel`. |
 | `benches/` | One ngspice testbench a figure group, the detector model and the noise-contributor ranking. |
 | `bodrin/` | The input-transistor budget: EKV fit, shaper weights, simulator runs and the search. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
