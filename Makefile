@@ -14,8 +14,12 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MC_BENCHES := baseline opamp_ac csa_dc
 CROSSINGS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
+LAYOUT_CELLS := feedback csa
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all budget typ corners mc crossings test check signoff pending clean
+.PHONY: all budget typ corners mc crossings layout pex test check signoff pending clean
 
 all: typ
 
@@ -52,6 +56,24 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(
 
 crossing-%:
 	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
+
+# drawn cells, one Magic run each, with the EXTBlock marker that Magic leaves out of rppd
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null | grep '^layout:'
+	@test -s $@
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# extracted CSA and feedback, then every channel bench on them at every corner
+pex: layout
+	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
+	$(MAKE) --no-print-directory $(foreach bench,$(CHANNEL_BENCHES),$(addprefix pex-$(bench)-,$(CORNERS)))
+
+pex-%:
+	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/pex/$*
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v tests

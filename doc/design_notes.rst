@@ -136,3 +136,26 @@ Attempt 2, more current and drain voltage in M1
 
 Budget targets missed at typical
   The plan's ENC budget of 730 e- at typical is missed by about 90 e- (821 e-, ``noise`` at tt). M1 alone gives 541 e- where the budget expects 543, and the strip resistors 466 e- against 441, so most of the excess comes from the fold sink and its degeneration (about 250 e- together against 137), the boosters and the load. The plan's 2.5 mW is missed too (3.12 mW, ``power`` at tt, against the specification's 4 mW), because the two shaper op-amps draw 0.37 mA each for their 300 MHz and the two buffers with the level shifter another 0.18 mA, against 0.4 mA for the whole shaper in the plan.
+
+Layout of the CSA core and its feedback
+---------------------------------------
+
+``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. The entries below were met while bringing both cells to zero DRC errors and an LVS match in ``signoff run signoff/csa.toml``.
+
+Feedback dummies counted by LVS
+  The first feedback row shared every gate contact strip, so each end dummy had its gate on ``vgf`` and its drain and source on ``out``, and LVS counted it as a device that the schematic does not have. Each dummy now has its own gate, one poly space further out, tied with its drain and source to the substrate tap, and LVS drops it.
+
+Resistors missing in LVS
+  Magic writes its rppd cells without the EXTBlock marker (111/0), so LVS found no resistor in the CSA. ``make layout`` adds EXTBlock over each rppd's poly, grown by 0.18 µm, after Magic has written the GDS (``layout/extblock.py``).
+
+Metal2 0.15 µm from the gate bar
+  On a multi-finger device with L ≥ 0.42 µm and the gate contact on one side only, the kit's generator draws full-length source and drain vias 0.15 µm from the Metal2 gate bar, where M2.b asks for 0.21 µm. These devices are drawn with 90 % via coverage. A single finger drawn with ``conn_gates 1`` got a Metal2 gate bar across its own columns, so that option is given only to rows of more than one finger.
+
+Dummies off their device's diffusion
+  The generator centres a cell on its bounding box, which holds the gate contact on one side only, so the channel sits 0.095 µm off the cell's origin. The flipped end dummies first sat 0.19 µm off the shared diffusion and their contact cuts overlapped those of the device. Every row and dummy is now placed by its channel centre.
+
+Latch-up rules LU.a and LU.b
+  With taps only around the CSA's edge, the middle of the 50 to 100 µm rows lay more than 20 µm from a tap. A 1 µm tap strip now runs in every gap between rows, in the well and in the substrate.
+
+The bias cell beside the drawn blocks
+  Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes ``cells/bias.spice`` through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
