@@ -15,11 +15,12 @@ MC_BENCHES := baseline opamp_ac csa_dc
 CROSSINGS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
 LAYOUT_CELLS := feedback csa
+MERGED_CELLS := csa
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all budget typ corners mc crossings layout pex test check signoff pending clean
+.PHONY: all budget typ corners mc crossings layout extract pex test check signoff pending clean
 
 all: typ
 
@@ -36,25 +37,25 @@ budget: $(VENV)/installed
 # every bench at the typical corner; a missed row is printed, and only make check gates
 typ: $(addprefix typ-,$(BENCHES))
 
-typ-%:
+typ-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
 # every bench at every corner
 corners: $(foreach bench,$(BENCHES),$(addprefix corner-$(bench)-,$(CORNERS)))
 
-corner-%:
+corner-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/corners/$*
 
 # mismatch, 30 fixed-seed samples at typical
 mc: $(addprefix mc-,$(MC_BENCHES))
 
-mc-%:
+mc-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30
 
 # the crossing corners, outside the sign-off
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
 
-crossing-%:
+crossing-%: extract
 	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
 
 # drawn cells, one Magic run each, with the EXTBlock marker that Magic leaves out of rppd
@@ -67,19 +68,31 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@test -s $@
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-# extracted CSA and feedback, then every channel bench on them at every corner
-pex: layout
+# Magic's extraction, one transistor a finger, then one device for each set of parallel fingers
+extract: $(foreach cell,$(MERGED_CELLS),build/merged/$(cell).spice)
+
+# Keep Magic's netlist beside the merged one for reading
+.PRECIOUS: build/magic/%.spice
+
+build/magic/%.spice: build/layout/%.gds cells/%.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml $* --to build/magic
+
+build/merged/%.spice: build/magic/%.spice cells/%.spice bodrin/merge.py $(VENV)/installed
+	$(PYTHON) -m bodrin.merge $< --schematic cells/$*.spice --out $@
+
+# extracted CSA and feedback as the sign-off checks them, then every channel bench on them at every corner
+pex: layout extract
 	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
 	$(MAKE) --no-print-directory $(foreach bench,$(CHANNEL_BENCHES),$(addprefix pex-$(bench)-,$(CORNERS)))
 
-pex-%:
+pex-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/pex/$*
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v tests
 
-# sign-off of every configuration, then the open items
-signoff:
+# sign-off of every configuration, on the layouts and netlists built first, then the open items
+signoff: layout extract
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -54,9 +54,4 @@ XMb2o g4c b2d vss vss sg13_lv_nmos w=4u l=2u
 * about 0.2 pF for 60 degrees in the booster loop
 XCc4 g4c vss cap_cmim w=11.5u l=11.5u
 
-* estimated wire loads
-XCin in vss cparasitic c=50f
-XCout out vss cparasitic c=30f
-XCfold fold vss cparasitic c=40f
-
 .ends csa

@@ -159,3 +159,24 @@ Latch-up rules LU.a and LU.b
 
 The bias cell beside the drawn blocks
   Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes ``cells/bias.spice`` through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
+
+Channel benches slowed by one transistor a finger
+  Magic writes every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against about 8 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt. ``feedback`` is simulated as Magic extracts it, because it holds only 14 transistors.
+
+  Magic's own ``ext2spice merge`` was not used. It writes the first finger's junction areas under ``M``, and Magic gives the leftover diffusion of a net to one finger, so the merged netlist held 2.4 times the junction area of ``d1`` and 4.3 times that of ``sink``. ``bodrin.merge`` sums the areas of every finger on its own drain and source nets and divides them by the count. With ``m`` and the kit's subcircuit, a merged device gives the same current, admittance and noise as its fingers side by side to 10 digits. Written as one device with ``ng`` fingers and the total width instead, M1's drain admittance at 100 MHz came out 2 % lower.
+
+  The figures of both netlists, as ``signoff sim signoff/bodrin.toml`` (``loop_csa`` from ``signoff/csa.toml``) gives them:
+
+  ==============  ===========  ============  ===============  ================
+  Figure          Magic at tt  merged at tt  Magic at ff_hot  merged at ff_hot
+  ==============  ===========  ============  ===============  ================
+  ``pm_deg``      114.243      114.324       112.309          112.232
+  ``ugf_mhz``     18.106       17.960        9.622            9.572
+  ``a0_db``       88.167       88.159        86.001           86.004
+  ``gain_mv_fc``  34.552       34.572        31.157           31.175
+  ``peaking_ns``  88.627       88.664        86.672           86.725
+  ``enc_e``       813.2        812.9         967.0            966.6
+  ==============  ===========  ============  ===============  ================
+
+Input current lost through the shunt resistors
+  The merged CSA crossed over 0.8 % lower than Magic's netlist at tt, and its baseline sat 1.4 mV higher, with ``csaout`` 0.94 mV lower. The cause is ``rshunt=1e12`` in the configurations' ``[spice] options``. ngspice puts the shunt on every node, including the internal gate node of each finger, so the 399 fingers of M1 drew 0.33 nA from ``in``, 3 % of the feedback current through Mf. With the shunt at 1e18 in both decks, the operating points agree within 17 µV, ``ugf_mhz`` within 0.005 %, ``gain_mv_fc`` within 0.005 % and ``enc_e`` within 0.02 %. The merged netlist has one gate node for M1, as the schematic has.

@@ -50,11 +50,14 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 | Command | What it does |
 |---|---|
 | `make typ` | Runs every bench at the typical corner and prints its figures. |
-| `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is what CI runs. |
+| `make check` | Runs the unit tests, builds the layouts and the merged CSA netlist, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. This is what CI runs. |
 | `make budget CDET=20p TPEAK=90n` | Fits the EKV model to the kit, prints the noise budget and the chosen input width, length and current, and writes `build/budget/budget.json`. |
 | `make corners` | Runs every bench at every corner. |
 | `make mc` | Runs the mismatch benches with 30 fixed-seed samples at typical. |
 | `make crossings` | Runs the channel benches once at the crossing corners of `benches/crossings.toml` (ff at 1.14 V and 85 °C, and each process corner with the opposite passive corner), outside the sign-off. |
+| `make layout` | Draws `csa` and `feedback` in Magic and writes `build/layout/CELL.gds`. |
+| `make extract` | Extracts `csa` with Magic and writes `build/merged/csa.spice`, with each set of parallel fingers as one device. Both configurations simulate this netlist. |
+| `make pex` | Checks both extracted cells with `signoff extract`, then runs every channel bench on them at every corner. |
 
 `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -64,7 +67,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 |---|---|
 | `cells/` | One SPICE subcircuit a block. Leaf cells: `csa`, `feedback`, `differentiator`, `opamp`, `buffer`, `bias`. Levels above: `integrator1`, `integrator2`, `channel`. |
 | `benches/` | One ngspice testbench a figure group, the detector model and the noise-contributor ranking. |
-| `bodrin/` | The input-transistor budget: EKV fit, shaper weights, simulator runs and the search. |
+| `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search) and the finger merging of extracted netlists. |
+| `layout/` | The Magic scripts that draw `csa` and `feedback`, and the configuration for Magic's own extraction of them. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
 | `tests/` | Unit tests and their input cases. |
 | `doc/` | The design review table and the design notes. |
