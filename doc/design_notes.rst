@@ -161,7 +161,7 @@ The bias cell beside the drawn blocks
   Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes ``cells/bias.spice`` through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
 
 Channel benches slowed by one transistor a finger
-  Magic writes every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against about 8 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt. ``feedback`` is simulated as Magic extracts it, because it holds only 14 transistors.
+  Magic writes every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against 8.1 s and 11.3 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. On Magic's netlist those probes found no device, and ``csa_dc`` failed at tt and in all 30 samples because ``m1_a`` and ``m3_vdsat`` read exactly 0. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt, each timed beside one other run, and the whole of ``signoff run signoff/bodrin.toml`` takes 634 s on two cores. ``feedback`` is simulated as Magic extracts it, because it holds only 14 transistors.
 
   Magic's own ``ext2spice merge`` was not used. It writes the first finger's junction areas under ``M``, and Magic gives the leftover diffusion of a net to one finger, so the merged netlist held 2.4 times the junction area of ``d1`` and 4.3 times that of ``sink``. ``bodrin.merge`` sums the areas of every finger on its own drain and source nets and divides them by the count. With ``m`` and the kit's subcircuit, a merged device gives the same current, admittance and noise as its fingers side by side to 10 digits. Written as one device with ``ng`` fingers and the total width instead, M1's drain admittance at 100 MHz came out 2 % lower.
 
@@ -180,3 +180,6 @@ Channel benches slowed by one transistor a finger
 
 Input current lost through the shunt resistors
   The merged CSA crossed over 0.8 % lower than Magic's netlist at tt, and its baseline sat 1.4 mV higher, with ``csaout`` 0.94 mV lower. The cause is ``rshunt=1e12`` in the configurations' ``[spice] options``. ngspice puts the shunt on every node, including the internal gate node of each finger, so the 399 fingers of M1 drew 0.33 nA from ``in``, 3 % of the feedback current through Mf. With the shunt at 1e18 in both decks, the operating points agree within 17 µV, ``ugf_mhz`` within 0.005 %, ``gain_mv_fc`` within 0.005 % and ``enc_e`` within 0.02 %. The merged netlist has one gate node for M1, as the schematic has.
+
+Operating points lost without the wire loads
+  On the merged netlist, ``signoff run signoff/bodrin.toml`` found no operating point in ``loop_csa`` at ss_cold, in sample 2 of ``csa_dc`` and in sample 7 of ``baseline`` at tt, after gmin stepping, source stepping and the transient fallback had all failed. The schematic of ``csa``, now without its estimated wire loads, fails the same way in ``loop_csa`` at ss_cold. The cause is the start that the benches give Newton, which only sets ``in``. The three capacitors do not change the DC solution, only the path that the stepping methods and the transient fallback take to it. Magic's per-finger netlist converged at ss_cold through source stepping. A ``.nodeset`` of the CSA output (0.5 V in ``loop_csa``, 0.66 V in the channel benches) beside that of ``in`` made all three cases converge, to a phase margin of 109.3° at ss_cold, a baseline of 309.2 mV in sample 7 and 9.59 mV of vref above ``in`` in sample 2. The benches do not carry that nodeset yet, so ``pm_csa``, ``csa_open_loop_gain``, ``baseline_sigma`` and ``vref_offset_sigma`` fail in the sign-off until they do.
