@@ -7,7 +7,7 @@ CONFIG := signoff/bodrin.toml
 CDET ?= 20p
 TPEAK ?= 90n
 
-BLOCK_BENCHES := csa_dc bias_dc opamp_ac loop_csa loop_int
+BLOCK_BENCHES := csa_dc bias_dc opamp_ac loop_csa loop_int shaper_dc
 CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
 BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
@@ -16,8 +16,13 @@ CROSSINGS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
 RECORD_BENCHES := leakage supply
 RECORD_CORNERS := tt ff_hot
+LAYOUT_CELLS := feedback csa
+MERGED_CELLS := csa
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all budget typ corners mc crossings records test check signoff pending clean
+.PHONY: all budget typ corners mc crossings records layout extract pex test check signoff pending clean
 
 all: typ
 
@@ -34,38 +39,68 @@ budget: $(VENV)/installed
 # every bench at the typical corner; a missed row is printed, and only make check gates
 typ: $(addprefix typ-,$(BENCHES))
 
-typ-%:
+typ-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
 # every bench at every corner
 corners: $(foreach bench,$(BENCHES),$(addprefix corner-$(bench)-,$(CORNERS)))
 
-corner-%:
+corner-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/corners/$*
 
 # mismatch, 30 fixed-seed samples at typical
 mc: $(addprefix mc-,$(MC_BENCHES))
 
-mc-%:
+mc-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30
 
 # the crossing corners, outside the sign-off
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
 
-crossing-%:
+crossing-%: extract
 	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
 
 # leakage and supply records, outside the sign-off
 records: $(foreach bench,$(RECORD_BENCHES),$(addprefix record-$(bench)-,$(RECORD_CORNERS)))
 
-record-%:
+record-%: extract
 	-$(SIGNOFF) sim benches/records.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/records/$*
+
+# drawn cells, one Magic run each, with the EXTBlock marker that Magic leaves out of rppd
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null | grep '^layout:'
+	@test -s $@
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# Magic's extraction, one transistor a finger, then one device for each set of parallel fingers
+extract: $(foreach cell,$(MERGED_CELLS),build/merged/$(cell).spice)
+
+# Keep Magic's netlist beside the merged one for reading
+.PRECIOUS: build/magic/%.spice
+
+build/magic/%.spice: build/layout/%.gds cells/%.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml $* --to build/magic
+
+build/merged/%.spice: build/magic/%.spice cells/%.spice bodrin/merge.py $(VENV)/installed
+	$(PYTHON) -m bodrin.merge $< --schematic cells/$*.spice --out $@
+
+# extracted CSA and feedback as the sign-off checks them, then every channel bench on them at every corner
+pex: layout extract
+	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
+	$(MAKE) --no-print-directory $(foreach bench,$(CHANNEL_BENCHES),$(addprefix pex-$(bench)-,$(CORNERS)))
+
+pex-%: extract
+	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/pex/$*
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v tests
 
-# sign-off of every configuration, then the open items
-signoff:
+# sign-off of every configuration, on the layouts and netlists built first, then the open items
+signoff: layout extract
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -166,3 +166,50 @@ Attempt 2, more current and drain voltage in M1
 
 Budget targets missed at typical
   The plan's ENC budget of 730 e- at typical is missed by about 90 e- (821 e-, ``noise`` at tt). M1 alone gives 541 e- where the budget expects 543, and the strip resistors 466 e- against 441, so most of the excess comes from the fold sink and its degeneration (about 250 e- together against 137), the boosters and the load. The plan's 2.5 mW is missed too (3.12 mW, ``power`` at tt, against the specification's 4 mW), because the two shaper op-amps draw 0.37 mA each for their 300 MHz and the two buffers with the level shifter another 0.18 mA, against 0.4 mA for the whole shaper in the plan.
+
+Layout of the CSA core and its feedback
+---------------------------------------
+
+``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. The entries below were met while bringing both cells to zero DRC errors and an LVS match in ``signoff run signoff/csa.toml``.
+
+Feedback dummies counted by LVS
+  The first feedback row shared every gate contact strip, so each end dummy had its gate on ``vgf`` and its drain and source on ``out``, and LVS counted it as a device that the schematic does not have. Each dummy now has its own gate, one poly space further out, tied with its drain and source to the substrate tap, and LVS drops it.
+
+Resistors missing in LVS
+  Magic writes its rppd cells without the EXTBlock marker (111/0), so LVS found no resistor in the CSA. ``make layout`` adds EXTBlock over each rppd's poly, grown by 0.18 µm, after Magic has written the GDS (``layout/extblock.py``).
+
+Metal2 0.15 µm from the gate bar
+  On a multi-finger device with L ≥ 0.42 µm and the gate contact on one side only, the kit's generator draws full-length source and drain vias 0.15 µm from the Metal2 gate bar, where M2.b asks for 0.21 µm. These devices are drawn with 90 % via coverage. A single finger drawn with ``conn_gates 1`` got a Metal2 gate bar across its own columns, so that option is given only to rows of more than one finger.
+
+Dummies off their device's diffusion
+  The generator centres a cell on its bounding box, which holds the gate contact on one side only, so the channel sits 0.095 µm off the cell's origin. The flipped end dummies first sat 0.19 µm off the shared diffusion and their contact cuts overlapped those of the device. Every row and dummy is now placed by its channel centre.
+
+Latch-up rules LU.a and LU.b
+  With taps only around the CSA's edge, the middle of the 50 to 100 µm rows lay more than 20 µm from a tap. A 1 µm tap strip now runs in every gap between rows, in the well and in the substrate.
+
+The bias cell beside the drawn blocks
+  Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes ``cells/bias.spice`` through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
+
+Channel benches slowed by one transistor a finger
+  Magic writes every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against 8.1 s and 11.3 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. On Magic's netlist those probes found no device, and ``csa_dc`` failed at tt and in all 30 samples because ``m1_a`` and ``m3_vdsat`` read exactly 0. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt, each timed beside one other run, and the whole of ``signoff run signoff/bodrin.toml`` takes 634 s on two cores. ``feedback`` is simulated as Magic extracts it, because it holds only 14 transistors.
+
+  Magic's own ``ext2spice merge`` was not used. It writes the first finger's junction areas under ``M``, and Magic gives the leftover diffusion of a net to one finger, so the merged netlist held 2.4 times the junction area of ``d1`` and 4.3 times that of ``sink``. ``bodrin.merge`` sums the areas of every finger on its own drain and source nets and divides them by the count. With ``m`` and the kit's subcircuit, a merged device gives the same current, admittance and noise as its fingers side by side to 10 digits. Written as one device with ``ng`` fingers and the total width instead, M1's drain admittance at 100 MHz came out 2 % lower.
+
+  The figures of both netlists, as ``signoff sim signoff/bodrin.toml`` (``loop_csa`` from ``signoff/csa.toml``) gives them:
+
+  ==============  ===========  ============  ===============  ================
+  Figure          Magic at tt  merged at tt  Magic at ff_hot  merged at ff_hot
+  ==============  ===========  ============  ===============  ================
+  ``pm_deg``      114.243      114.324       112.309          112.232
+  ``ugf_mhz``     18.106       17.960        9.622            9.572
+  ``a0_db``       88.167       88.159        86.001           86.004
+  ``gain_mv_fc``  34.552       34.572        31.157           31.175
+  ``peaking_ns``  88.627       88.664        86.672           86.725
+  ``enc_e``       813.2        812.9         967.0            966.6
+  ==============  ===========  ============  ===============  ================
+
+Input current lost through the shunt resistors
+  The merged CSA crossed over 0.8 % lower than Magic's netlist at tt, and its baseline sat 1.4 mV higher, with ``csaout`` 0.94 mV lower. The cause is ``rshunt=1e12`` in the configurations' ``[spice] options``. ngspice puts the shunt on every node, including the internal gate node of each finger, so the 399 fingers of M1 drew 0.33 nA from ``in``, 3 % of the feedback current through Mf. With the shunt at 1e18 in both decks, the operating points agree within 17 µV, ``ugf_mhz`` within 0.005 %, ``gain_mv_fc`` within 0.005 % and ``enc_e`` within 0.02 %. The merged netlist has one gate node for M1, as the schematic has.
+
+Operating points lost without the wire loads
+  On the merged netlist, ``signoff run signoff/bodrin.toml`` found no operating point in ``loop_csa`` at ss_cold, in sample 2 of ``csa_dc`` and in sample 7 of ``baseline`` at tt, after gmin stepping, source stepping and the transient fallback had all failed. The schematic of ``csa``, now without its estimated wire loads, fails the same way in ``loop_csa`` at ss_cold. The cause is the start that the benches give Newton, which only sets ``in``. The three capacitors do not change the DC solution, only the path that the stepping methods and the transient fallback take to it. Magic's per-finger netlist converged at ss_cold through source stepping. A ``.nodeset`` of the CSA output (0.5 V in ``loop_csa``, 0.66 V in the channel benches) beside that of ``in`` made all three cases converge, to a phase margin of 109.3° at ss_cold, a baseline of 309.2 mV in sample 7 and 9.59 mV of vref above ``in`` in sample 2. The benches do not carry that nodeset yet, so ``pm_csa``, ``csa_open_loop_gain``, ``baseline_sigma`` and ``vref_offset_sigma`` fail in the sign-off until they do.
