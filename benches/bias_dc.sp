@@ -9,13 +9,32 @@ Vddb vdd vddb 0
 Iref vddb ibias {ibias}
 Rref vddb ibias 10meg
 
-Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vddc 0 bias
+Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vddc 0 bias
 Vmeas vdd vddc 0
 
 .control
 set num_threads=1
 op
 let bias_ua = i(vmeas)*1e6
+
+* smallest drain-source voltage above saturation, every copy, cascode and replica
+* Diode-connected devices are left out, since their drain sits at their gate.
+set devices = ( xbias.xmnmaster.nsg13_lv_nmos xbias.xmnmasterc.nsg13_lv_nmos xbias.xmnload.nsg13_lv_nmos xbias.xmnloadc.nsg13_lv_nmos xbias.xmnloadref.nsg13_lv_nmos xbias.xmnloadrefc.nsg13_lv_nmos )
+set devices = ( $devices xbias.xmnfollow.nsg13_lv_nmos xbias.xmnfollowc.nsg13_lv_nmos xbias.xmncascp.nsg13_lv_nmos xbias.xmnshift.nsg13_lv_nmos xbias.xmpnbias.nsg13_lv_pmos xbias.xmpsink.nsg13_lv_pmos )
+set devices = ( $devices xbias.xmpvgf.nsg13_lv_pmos xbias.xmpshift.nsg13_lv_pmos xbias.xmpco.nsg13_lv_pmos xbias.xmsinkc.nsg13_lv_nmos xbias.xmcoc_1.nsg13_lv_nmos xbias.xmcoc_2.nsg13_lv_nmos )
+set devices = ( $devices xbias.xmcoc_3.nsg13_lv_nmos xbias.xmcoc_4.nsg13_lv_nmos xbias.xmcoc_5.nsg13_lv_nmos xbias.xmcoc_6.nsg13_lv_nmos xbias.xmshifta.nsg13_lv_nmos )
+let satmin = 10
+set satdevice = none
+foreach device $devices
+  let margin = @n.{$device}[vds] - @n.{$device}[vdss]
+  if margin < satmin
+    let satmin = margin
+    set satdevice = $device
+  end
+end
+let bias_sat_margin_mv = satmin*1e3
+echo "bias_sat_margin_mv = $&bias_sat_margin_mv"
+echo "smallest saturation margin in $satdevice"
 echo "vgf_v = $&v(vgf)"
 echo "vref_v = $&v(vref)"
 echo "vbl_v = $&v(vbl)"

@@ -13,5 +13,5 @@ Xdet strip in vref detector
 Xchannel in out vref ibias vdd 0 channel
 Cload out 0 1p
 
-* start Newton near the solution, which otherwise fails to converge in some samples
-.nodeset v(in)={vdd-0.385}
+* start Newton near the solution at in and vref, which otherwise fails to converge in some samples and corners
+.nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385}

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 ELECTRONS_PER_FC = 1e-15 / 1.602176634e-19
@@ -76,9 +77,17 @@ def devices(spectra):
     ]
 
 
+def array_name(name):
+    """Name of the array that a repeated instance belongs to: xm1_7 becomes xm1_*."""
+    return re.sub(r"_\d+(?=\.|$)", "_*", name)
+
+
 def largest(frequency, spectra, height, count=5):
-    """Return the largest device contributions in electrons, largest first."""
-    powers = {name[len("onoise_"):]: integrate(frequency, spectra[name]) for name in devices(spectra)}
+    """Return the largest contributions in electrons, largest first, repeated instances summed."""
+    powers = {}
+    for name in devices(spectra):
+        key = array_name(name[len("onoise_"):])
+        powers[key] = powers.get(key, 0.0) + integrate(frequency, spectra[name])
     total = integrate(frequency, spectra["onoise_spectrum"])
     if total <= 0 or abs(sum(powers.values()) / total - 1) > SUM_TOLERANCE:
         raise ValueError("device contributions do not add up to the total output noise")

@@ -9,8 +9,8 @@ Vcsa vdd vddcsa 0
 Iref vdd ibias 10u
 Rref vdd ibias 10meg
 
-Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vdd 0 bias
-Xcsa in out vsink vcascp vload vfold vloadc nbias vddcsa 0 csa
+Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vdd 0 bias
+Xcsa in out outb b1 b1 b2 b2 vsink vcascp vload vfold vloadc vfollow vco nbias vddcsa 0 csa
 Xfeedback in out pz vgf 0 feedback
 
 * strip with its bias resistor, leakage and series resistors
@@ -22,7 +22,7 @@ Iqsmall 0 strip pulse(0 {qsmall/10n} {tsmall} 1n 1n 9n 1)
 Iqlarge 0 strip pulse(0 {qlarge/10n} {tlarge} 1n 1n 9n 1)
 
 * shaper stand-in at pz: 1 pF from out, 21 kohm into a virtual ground at vref
-Cpz out pz 1p
+Cpz outb pz 1p
 Rd pz dground 21k
 Edground dground 0 vref 0 1
 
@@ -31,12 +31,35 @@ Edground dground 0 vref 0 1
 Chold out 0 {chold}
 Iprobe 0 in dc 0 ac 1
 
-* guess for the operating point, which otherwise fails to converge at some corners
-.nodeset v(in)={vdd-0.385}
+* guess for the operating point at in and vref, which otherwise fails to converge at some corners
+.nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385}
 
 .control
 set num_threads=1
-save v(in) v(out) v(vref) v(xcsa.fold) v(pz) i(vcsa) @n.xcsa.xm1.nsg13_lv_pmos[ids] @n.xcsa.xm3.nsg13_lv_nmos[vdss]
+* smallest drain-source voltage above saturation at rest, signal path and feedback
+* The booster mirror diodes are left out, since their drain sits at their gate.
+op
+set devices = ( xcsa.xm1_1.nsg13_lv_pmos xcsa.xm1_2.nsg13_lv_pmos xcsa.xm1_3.nsg13_lv_pmos xcsa.xm1_4.nsg13_lv_pmos xcsa.xm1_5.nsg13_lv_pmos xcsa.xm1_6.nsg13_lv_pmos xcsa.xm1_7.nsg13_lv_pmos xcsa.xm1_8.nsg13_lv_pmos xcsa.xm1_9.nsg13_lv_pmos xcsa.xm1_10.nsg13_lv_pmos xcsa.xm1_11.nsg13_lv_pmos xcsa.xm1_12.nsg13_lv_pmos xcsa.xm1_13.nsg13_lv_pmos xcsa.xm1_14.nsg13_lv_pmos xcsa.xm1_15.nsg13_lv_pmos xcsa.xm1_16.nsg13_lv_pmos xcsa.xm1_17.nsg13_lv_pmos xcsa.xm1_18.nsg13_lv_pmos xcsa.xm1_19.nsg13_lv_pmos )
+set devices = ( $devices xcsa.xm2.nsg13_lv_pmos xcsa.xm4.nsg13_lv_pmos xcsa.xm4c.nsg13_lv_pmos xcsa.xmfol.nsg13_lv_pmos xcsa.xmfols.nsg13_lv_pmos )
+set devices = ( $devices xcsa.xmb1t.nsg13_lv_pmos xcsa.xmb1a.nsg13_lv_pmos xcsa.xmb1b.nsg13_lv_pmos xcsa.xmb2t.nsg13_lv_pmos xcsa.xmb2a.nsg13_lv_pmos xcsa.xmb2b.nsg13_lv_pmos )
+set devices = ( $devices xcsa.xm6_1.nsg13_lv_nmos xcsa.xm6_2.nsg13_lv_nmos xcsa.xm6_3.nsg13_lv_nmos xcsa.xm6_4.nsg13_lv_nmos xcsa.xm6_5.nsg13_lv_nmos xcsa.xm6_6.nsg13_lv_nmos xcsa.xm6_7.nsg13_lv_nmos xcsa.xm6_8.nsg13_lv_nmos xcsa.xm5.nsg13_lv_nmos xcsa.xm3.nsg13_lv_nmos xcsa.xmb1o.nsg13_lv_nmos xcsa.xmb2fa.nsg13_lv_nmos )
+set devices = ( $devices xcsa.xmb2fb.nsg13_lv_nmos xcsa.xmb2sa.nsg13_lv_nmos xcsa.xmb2sb.nsg13_lv_nmos xcsa.xmb2o.nsg13_lv_nmos )
+set devices = ( $devices xfeedback.xmf.nsg13_lv_nmos xfeedback.xmpz1.nsg13_lv_nmos xfeedback.xmpz2.nsg13_lv_nmos xfeedback.xmpz3.nsg13_lv_nmos xfeedback.xmpz4.nsg13_lv_nmos xfeedback.xmpz5.nsg13_lv_nmos )
+set devices = ( $devices xfeedback.xmpz6.nsg13_lv_nmos xfeedback.xmpz7.nsg13_lv_nmos xfeedback.xmpz8.nsg13_lv_nmos xfeedback.xmpz9.nsg13_lv_nmos xfeedback.xmpz10.nsg13_lv_nmos )
+let satmin = 10
+set satdevice = none
+foreach device $devices
+  let margin = @n.{$device}[vds] - @n.{$device}[vdss]
+  if margin < satmin
+    let satmin = margin
+    set satdevice = $device
+  end
+end
+let sat_margin_mv = satmin*1e3
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "smallest saturation margin in $satdevice"
+
+save v(in) v(out) v(vref) v(xcsa.fold) v(pz) i(vcsa) @n.xcsa.xm1_1.nsg13_lv_pmos[ids] @n.xcsa.xm1_2.nsg13_lv_pmos[ids] @n.xcsa.xm1_3.nsg13_lv_pmos[ids] @n.xcsa.xm1_4.nsg13_lv_pmos[ids] @n.xcsa.xm1_5.nsg13_lv_pmos[ids] @n.xcsa.xm1_6.nsg13_lv_pmos[ids] @n.xcsa.xm1_7.nsg13_lv_pmos[ids] @n.xcsa.xm1_8.nsg13_lv_pmos[ids] @n.xcsa.xm1_9.nsg13_lv_pmos[ids] @n.xcsa.xm1_10.nsg13_lv_pmos[ids] @n.xcsa.xm1_11.nsg13_lv_pmos[ids] @n.xcsa.xm1_12.nsg13_lv_pmos[ids] @n.xcsa.xm1_13.nsg13_lv_pmos[ids] @n.xcsa.xm1_14.nsg13_lv_pmos[ids] @n.xcsa.xm1_15.nsg13_lv_pmos[ids] @n.xcsa.xm1_16.nsg13_lv_pmos[ids] @n.xcsa.xm1_17.nsg13_lv_pmos[ids] @n.xcsa.xm1_18.nsg13_lv_pmos[ids] @n.xcsa.xm1_19.nsg13_lv_pmos[ids] @n.xcsa.xm3.nsg13_lv_nmos[vdss]
 tran 0.5n 8u 0 1n
 
 * rest levels just before the first charge
@@ -45,7 +68,8 @@ meas tran out_v avg v(out) from=1.5u to=1.95u
 meas tran vref_v avg v(vref) from=1.5u to=1.95u
 meas tran fold_v avg v(xcsa.fold) from=1.5u to=1.95u
 meas tran pz_v avg v(pz) from=1.5u to=1.95u
-meas tran m1_a avg @n.xcsa.xm1.nsg13_lv_pmos[ids] from=1.5u to=1.95u
+let m1_ids = @n.xcsa.xm1_1.nsg13_lv_pmos[ids] + @n.xcsa.xm1_2.nsg13_lv_pmos[ids] + @n.xcsa.xm1_3.nsg13_lv_pmos[ids] + @n.xcsa.xm1_4.nsg13_lv_pmos[ids] + @n.xcsa.xm1_5.nsg13_lv_pmos[ids] + @n.xcsa.xm1_6.nsg13_lv_pmos[ids] + @n.xcsa.xm1_7.nsg13_lv_pmos[ids] + @n.xcsa.xm1_8.nsg13_lv_pmos[ids] + @n.xcsa.xm1_9.nsg13_lv_pmos[ids] + @n.xcsa.xm1_10.nsg13_lv_pmos[ids] + @n.xcsa.xm1_11.nsg13_lv_pmos[ids] + @n.xcsa.xm1_12.nsg13_lv_pmos[ids] + @n.xcsa.xm1_13.nsg13_lv_pmos[ids] + @n.xcsa.xm1_14.nsg13_lv_pmos[ids] + @n.xcsa.xm1_15.nsg13_lv_pmos[ids] + @n.xcsa.xm1_16.nsg13_lv_pmos[ids] + @n.xcsa.xm1_17.nsg13_lv_pmos[ids] + @n.xcsa.xm1_18.nsg13_lv_pmos[ids] + @n.xcsa.xm1_19.nsg13_lv_pmos[ids]
+meas tran m1_a avg m1_ids from=1.5u to=1.95u
 meas tran csa_a avg i(vcsa) from=1.5u to=1.95u
 meas tran out_early avg v(out) from=0.5u to=0.6u
 meas tran base_large avg v(out) from=4.8u to=4.95u

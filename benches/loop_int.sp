@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 .subckt shaper source out drive1 load1 drive2 load2 drive3 load3 drive4 load4 vdd vss
 iref vdd ibias 10u
 rref vdd ibias 10meg
-xbias ibias vgf ref bl nbias vsink vcascp vload vfold vloadc vdd vss bias
+xbias ibias vgf ref bl nbias vsink vcascp vload vfold vloadc vfollow vco vdd vss bias
 rcsa source a 9k
 xd a d sum vss differentiator
 xint1 sum refout load1 drive1 nbias vdd vss integrator1

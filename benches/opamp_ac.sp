@@ -8,7 +8,7 @@ vddbuffer vddbuffer 0 {vdd}
 * Bias cell with the channel's reference current
 iref vddbias ibias 10u
 rref vddbias ibias 10meg
-xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vddbias 0 bias
+xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vddbias 0 bias
 
 * Follower at vref, opened for ac
 * The inductor closes the loop at dc only, so the operating point is the follower's and the

@@ -34,19 +34,31 @@ class Channel:
     CDET: float
     TPEAK: float
 
-    # CSA
+    # CSA; its output drives a follower, not the differentiator
     Cf: float = 100e-15
-    CL: float = 1e-12
+    CL: float = 0.55e-12
     C_wiring: float = 0.3e-12  # input pad and route, estimated
-    fold_gain: float = 1.0
+    fold_gain: float = 2.6  # gain from in to M1's drain, which the cascode takes at less than M1's current
     N: int = 10
+
+    # NMOS input at M1's drain, AC-coupled to in (simulated at tt, 8 x 100/0.3 um)
+    co_current: float = 0.85e-3
+    co_gm_over_ID: float = 23.8
+    co_gamma: float = 0.8
+    co_Kv: float = 6.7e-13  # V2, flicker density times frequency at its gate
+    co_C: float = 1.4e-12
+    co_coupling: float = 0.82  # gate swing over the swing of in
+    co_transfer: float = 0.88  # share of the signal current at M1's drain that reaches the fold node
+    R_gate: float = 3.6e6
+    C_gate: float = 11.4e-12  # everything at the NMOS gate, coupling capacitor included
+    I_load: float = 0.17e-3
 
     # Shaper and charge pulse
     order: int = 2
     pulse_width: float = 10e-9
     pulse_edge: float = 1e-9
-    Rd: float = 21e3
-    Rf1: float = 78e3
+    Rd: float = 22e3  # with the low-pass ahead of Cpz and the follower's output resistance
+    Rf1: float = 66e3
 
     # Detector and bench
     R_series: float = 42.0 + 12.7 + 15.0
@@ -54,7 +66,8 @@ class Channel:
     I_leakage: float = 5e-9
     I_feedback: float = 12.5e-9
 
-    # Sink, cascodes and bias lines
+    # Sink, cascodes and bias lines, at the sink's reference current
+    I_sink_reference: float = 1.4e-3
     gm_sink: float = 9e-3
     gm_sink_eff: float = 3e-3
     gamma_n_sink: float = 1.0
@@ -62,9 +75,13 @@ class Channel:
     bias_noise: float = 20e-9  # V/sqrt(Hz) at the sink gate ahead of its RC filter, estimated
     bias_corner: float = 10e3
 
-    # Power
-    ID_max: float = 1.2e-3
-    I_rest: float = 0.9e-3
+    # Power: the rest of the channel draws 1.53 mA at tt (power bench), and M1 is held to 1.5 mA
+    ID_max: float = 1.5e-3
+    I_rest: float = 1.53e-3
+
+    # Headroom: a denser M1 needs more gate voltage, which lowers in, and at ss and hot the 15 fC swing,
+    # the NMOS cascode and the fold sink below in have no room left for it
+    J_max: float = 0.376  # A/m
     VDD: float = 1.2
     P_max: float = 4e-3
 
@@ -73,6 +90,9 @@ TERMS = [
     ("resistors", "Series resistors"),
     ("m1_thermal", "M1 thermal"),
     ("m1_flicker", "M1 1/f"),
+    ("co_thermal", "NMOS input thermal"),
+    ("co_flicker", "NMOS input 1/f"),
+    ("gate_resistor", "NMOS gate resistor"),
     ("sink", "Sink and cascodes"),
     ("bias_lines", "Bias lines"),
     ("bias_resistor", "Bias resistor"),
@@ -101,29 +121,49 @@ def chain_weights(chain, channel, alphas):
     return weights
 
 
-def sink_current_noise(channel, T):
-    """Drain current noise of the rppd-degenerated sink, its resistor included."""
-    gm = channel.gm_sink
-    Rs = 1 / channel.gm_sink_eff - 1 / gm
+def sink_current_noise(channel, T, scale=1.0):
+    """Drain current noise of the rppd-degenerated sink, its resistor included, at scale times its reference current."""
+    gm = channel.gm_sink * scale
+    Rs = 1 / (channel.gm_sink_eff * scale) - 1 / gm
     return 4 * k * T * (channel.gamma_n_sink * gm + gm ** 2 * Rs) / (1 + gm * Rs) ** 2
 
 
 def total_capacitance(channel, op):
-    return channel.CDET + op.Cgs + op.Cgd * (1 + channel.fold_gain) + channel.Cf + channel.C_wiring
+    return (channel.CDET + op.Cgs + op.Cgd * (1 + channel.fold_gain) + channel.Cf + channel.C_wiring
+            + channel.co_coupling * channel.co_C)
+
+
+def input_gm(channel, op):
+    """Transconductance from in to the fold node, M1 and the AC-coupled NMOS input together."""
+    gm_co = channel.co_gm_over_ID * channel.co_current
+    return channel.co_transfer * (op.gm + channel.co_coupling * gm_co)
 
 
 def enc_terms(channel, op, weights, T):
     """ENC of every term in electrons; arrays broadcast over candidates."""
     CT = total_capacitance(channel, op)
     kT = k * T
-    S_sink = sink_current_noise(channel, T) * (1 + channel.cascode_share)
+    gm = input_gm(channel, op)
+    gm_co = channel.co_gm_over_ID * channel.co_current
+    share_m1 = channel.co_transfer * op.gm / gm
+    share_co = channel.co_transfer * gm_co / gm
+
+    # The fold sink carries M1's current less the NMOS input's, plus the load's
+    I_sink = op.ID - channel.co_current + channel.I_load
+    S_sink = sink_current_noise(channel, T, I_sink / channel.I_sink_reference) * (1 + channel.cascode_share)
+
+    # The gate resistor's current sets the NMOS gate moving, which the loop refers to in through CT
+    gate_gain = channel.co_coupling + share_co * CT / channel.C_gate
     variance = {
         # The strip resistors sit between the detector and the virtual ground, so only CDET converts them
         "resistors": 4 * kT * channel.R_series * channel.CDET ** 2 * weights["series"],
-        "m1_thermal": op.S_vg_white * CT ** 2 * weights["series"],
-        "m1_flicker": op.Kv * CT ** 2 * weights[("flicker", op.alpha)],
-        "sink": S_sink / op.gm ** 2 * CT ** 2 * weights["series"],
-        "bias_lines": (channel.gm_sink_eff * channel.bias_noise / op.gm) ** 2 * CT ** 2 * weights["bias"],
+        "m1_thermal": op.S_vg_white * share_m1 ** 2 * CT ** 2 * weights["series"],
+        "m1_flicker": op.Kv * share_m1 ** 2 * CT ** 2 * weights[("flicker", op.alpha)],
+        "co_thermal": 4 * kT * channel.co_gamma / gm_co * share_co ** 2 * CT ** 2 * weights["series"],
+        "co_flicker": channel.co_Kv * share_co ** 2 * CT ** 2 * weights[("flicker", 1.0)],
+        "gate_resistor": 4 * kT / channel.R_gate * gate_gain ** 2 * weights["parallel"],
+        "sink": S_sink / gm ** 2 * CT ** 2 * weights["series"],
+        "bias_lines": (channel.gm_sink_eff * channel.bias_noise / gm) ** 2 * CT ** 2 * weights["bias"],
         "bias_resistor": 4 * kT / channel.R_bias * weights["parallel"],
         "leakage": 2 * q * channel.I_leakage * weights["parallel"],
         "feedback": 2 * q * channel.I_feedback * weights["parallel"],
@@ -194,11 +234,11 @@ def search(channel, fits, table, T, progress):
     for fit in fits:
         W, ID = np.meshgrid(fingers * FINGER_WIDTH, currents)
         J = ID / W
-        usable = (J >= ekv.J_WINDOW[0]) & (J <= ekv.J_WINDOW[1])
+        usable = (J >= ekv.J_WINDOW[0]) & (J <= min(ekv.J_WINDOW[1], channel.J_max))
         W, ID = W[usable], ID[usable]
         op = ekv.operating_point(fit, W, ID, T)
         CT = total_capacitance(channel, op)
-        terms, _ = enc_terms(channel, op, table(csa_pole(channel, CT, op.gm)), T)
+        terms, _ = enc_terms(channel, op, table(csa_pole(channel, CT, input_gm(channel, op))), T)
         i = int(np.argmin(terms["sum"]))
         progress(f"Best at L = {fit.L * 1e6:.2f} um: W = {W[i] * 1e6:.0f} um, ID = {ID[i] * 1e3:.2f} mA, "
                  f"{terms['sum'][i]:.0f} e-")
@@ -215,12 +255,12 @@ def evaluate(channel, fit, W, ID, T, tau=None):
     op = ekv.OperatingPoint(**{key: float(value) if isinstance(value, np.ndarray) else value
                                for key, value in vars(op).items()})
     CT = total_capacitance(channel, op)
-    tau_csa = csa_pole(channel, CT, op.gm)
+    tau_csa = csa_pole(channel, CT, input_gm(channel, op))
     if tau is None:
         chain = build_chain(channel, tau_csa)
     else:
         chain = shaper.Chain(tau, tau_csa, channel.order, channel.pulse_width, channel.pulse_edge)
-    weights = chain_weights(chain, channel, [op.alpha])
+    weights = chain_weights(chain, channel, sorted({op.alpha, 1.0}))
     terms, CT = enc_terms(channel, op, weights, T + 273.15)
     tpeak = chain.peak()[0]
     return {
@@ -275,6 +315,7 @@ def format_report(channel, fits, design, results):
         "resistors": f" {channel.R_series:.1f} ohm", "bias_resistor": f" {channel.R_bias / 1e6:.1f} Mohm",
         "leakage": f" {channel.I_leakage * 1e9:.1f} nA", "feedback": f" {channel.I_feedback * 1e9:.1f} nA",
         "rd": f" {channel.Rd / 1e3:.0f} kohm", "rf1": f" {channel.Rf1 / 1e3:.0f} kohm",
+        "gate_resistor": f" {channel.R_gate / 1e6:.1f} Mohm",
     }
     for name, _ in TERMS:
         label = labels[name] + details.get(name, "")
@@ -293,7 +334,7 @@ def run(channel, progress=report_progress):
     fits = characterize_all(LENGTHS, progress)
 
     # Tabulate the shaper weights once, then search the grid at 27 C
-    table = WeightTable(channel, sorted({fit.alpha for fit in fits}))
+    table = WeightTable(channel, sorted({fit.alpha for fit in fits} | {1.0}))
     progress(f"Tabulated shaper weights up to a CSA pole of {table.pole_max * 1e9:.0f} ns")
     fit, W, ID = search(channel, fits, table, TEMPERATURES[0] + 273.15, progress)
     progress(f"Searched width, length and current in {time.time() - started:.1f} s")

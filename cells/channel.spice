@@ -2,14 +2,14 @@
 .subckt channel in out vref ibias vdd vss
 
 * bias distribution
-Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vdd vss bias
+Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vdd vss bias
 
-* charge-sensitive amplifier with its feedback and pole-zero copies
-Xcsa in csaout vsink vcascp vload vfold vloadc nbias vdd vss csa
+* charge-sensitive amplifier with its feedback and pole-zero copies, booster loops closed here
+Xcsa in csaout csabuf b1 b1 b2 b2 vsink vcascp vload vfold vloadc vfollow vco nbias vdd vss csa
 Xfeedback in csaout d vgf vss feedback
 
 * CR-RC2 shaper
-Xdifferentiator csaout d sum vss differentiator
+Xdifferentiator csabuf d sum vss differentiator
 Xintegrator1 sum vrefout v1 v1 nbias vdd vss integrator1
 Xintegrator2 v1 vref vbl out out vrefbuf vrefbuf vblbuf vblbuf vrefout nbias vdd vss integrator2
 .ends channel

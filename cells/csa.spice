@@ -1,57 +1,102 @@
 * csa
-.subckt csa in out vsink vcascp vload vfold vloadc nbias vdd vss
+.subckt csa in out outb b1 g3 b2 g4c vsink vcascp vload vfold vloadc vfollow vco nbias vdd vss
 
 * input device
-* size and current from the noise budget (make budget CDET=20p TPEAK=90n): 1.2 mA, 399 fingers of 10 um
-XM1 d1 in vdd vdd sg13_lv_pmos w=3990u l=0.13u ng=399
+* size and current from the noise budget (make budget CDET=20p TPEAK=90n): 1.5 mA, 399 fingers of 10 um
+* 19 instances of 21 fingers, so that the length mismatch of each averages out against M1's replica
+XM1_1 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_2 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_3 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_4 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_5 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_6 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_7 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_8 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_9 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_10 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_11 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_12 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_13 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_14 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_15 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_16 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_17 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_18 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
+XM1_19 d1 in vdd vdd sg13_lv_pmos w=210u l=0.13u ng=21
 
-* cascode on M1 at its full current, so the gain at d1 stays near 1 and Cgd of M1 is not multiplied
+* NMOS input, AC-coupled, that takes 0.85 mA of M1's current at d1 and adds its gm to M1's
+* L = 0.3 um gives about three times the gm per gate capacitance of M1; 8 instances for the replica match
+XM6_1 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+XM6_2 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+XM6_3 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+XM6_4 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+XM6_5 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+XM6_6 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+XM6_7 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+XM6_8 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
+* about 10 pF, large against the 1.4 pF of the NMOS gate, so the gate follows in
+XCc in gco cap_cmim w=82u l=82u
+* about 3.6 Mohm from the NMOS input level in the bias cell
+* Its current noise moves the NMOS gate, which the loop refers to in, so it costs about 1.9 times a
+* resistor at in. A larger value settles too slowly after power-up (388 us at 5.4 Mohm, tt).
+XRg vco gco vss rppd w=0.5u l=7006u b=0
+
+* cascode on M1 and the NMOS input, carrying the difference of their currents into the fold node
 XM2 fold vcascp d1 vdd sg13_lv_pmos w=2000u l=0.13u ng=100
 
-* fold sink, 1.4 mA, wide for a low saturation voltage at ss and cold, long for output resistance
+* fold sink, 0.8 mA, wide for a low saturation voltage at ss and cold, long for output resistance
 XM5 fold vsink sink vss sg13_lv_nmos w=1600u l=2u ng=160
-* degeneration, about 64 mV, which is all the room left at ss and cold
-XR5 sink vss vss rppd w=20u l=3u b=0
+* degeneration, about 40 mV, which leaves 20 mV above saturation at ss and hot
+XR5 sink vss vss rppd w=18.4u l=3u b=0
 
-* NMOS cascode, 0.2 mA, narrow and short because its drain and overlap capacitance at out sets the loop crossover
+* NMOS cascode, 0.17 mA, narrow and short because its drain and overlap capacitance at out sets the loop crossover
 XM3 out g3 fold vss sg13_lv_nmos w=120u l=0.4u ng=12
 
 * cascode booster, PMOS pair because the fold node sits at 0.2 V at ss and cold
-* tail, 135 uA, a 54/80 copy of the load source
+* Its output b1 reaches the cascode gate g3 only at the level above, so that a testbench can open the loop there.
+* tail, 135 uA, a 54/68 copy of the load source
 XRb1 vdd b1s vss rppd w=2u l=3.73u b=0
 XMb1t b1t vload b1s vdd sg13_lv_pmos w=540u l=1u ng=54
-* pair, 67 uA each in weak inversion, because its noise reaches out through the 2 kohm of the fold node
-XMb1a b1d vfold b1t vdd sg13_lv_pmos w=200u l=1u ng=20
-XMb1b g3 fold b1t vdd sg13_lv_pmos w=200u l=1u ng=20
+* pair, 67 uA each in weak inversion, because its noise reaches out through the fold node
+* W/L = 100 for a source-gate voltage that keeps the output device 20 mV above saturation at ss and hot
+XMb1a b1d vfold b1t vdd sg13_lv_pmos w=100u l=1u ng=10
+XMb1b b1 fold b1t vdd sg13_lv_pmos w=100u l=1u ng=10
 * mirror, strongly inverted for a small gm, short enough to keep b1d below the tail at ss and cold
 XMb1m b1d b1d vss vss sg13_lv_nmos w=10u l=2u
-XMb1o g3 b1d vss vss sg13_lv_nmos w=10u l=2u
+XMb1o b1 b1d vss vss sg13_lv_nmos w=10u l=2u
 * about 1 pF, sets the booster crossover near 70 MHz for 60 degrees with the fold and mirror poles near 300 MHz
-XCc3 g3 vss cap_cmim w=26u l=26u
+XCc3 b1 vss cap_cmim w=26u l=26u
 
-* PMOS load at 0.2 mA, because ff and hot leave the load stack only 0.4 V
+* PMOS load at 0.17 mA, because ff and hot leave the load stack only 0.45 V
 * degeneration of 70 mV to keep the noise of the load small
-XR4 vdd load vss rppd w=4u l=5.1u b=0
+XR4 vdd load vss rppd w=3.4u l=5.1u b=0
 * wide for a saturation voltage near 0.14 V
-XM4 loadc vload load vdd sg13_lv_pmos w=800u l=1u ng=80
+XM4 loadc vload load vdd sg13_lv_pmos w=680u l=1u ng=68
 * load cascode, narrow for a small capacitance at out
-XM4c out g4c loadc vdd sg13_lv_pmos w=150u l=0.5u ng=15
+XM4c out g4c loadc vdd sg13_lv_pmos w=120u l=0.5u ng=12
 
 * load cascode booster, its input shifted down by NMOS followers so that a PMOS pair can take it
+* Its output b2 reaches the cascode gate g4c only at the level above, like b1.
 * followers, 10 uA each from copies of the op-amp bias device, strongly inverted for a 0.6 V shift
 XMb2fa b2a loadc vdd vss sg13_lv_nmos w=2u l=2u
 XMb2fb b2b vloadc vdd vss sg13_lv_nmos w=2u l=2u
 XMb2sa b2a nbias vss vss sg13_lv_nmos w=2u l=1u
 XMb2sb b2b nbias vss vss sg13_lv_nmos w=2u l=1u
-* tail, 20 uA, an 8/80 copy of the load source
+* tail, 20 uA, an 8/68 copy of the load source
 XRb2 vdd b2s vss rppd w=1u l=13.3u b=0
 XMb2t b2t vload b2s vdd sg13_lv_pmos w=80u l=1u ng=8
 * pair and mirror, the output on the side of the sensed node, small because their noise hardly reaches out
-XMb2a g4c b2a b2t vdd sg13_lv_pmos w=20u l=1u ng=2
+XMb2a b2 b2a b2t vdd sg13_lv_pmos w=20u l=1u ng=2
 XMb2b b2d b2b b2t vdd sg13_lv_pmos w=20u l=1u ng=2
 XMb2m b2d b2d vss vss sg13_lv_nmos w=4u l=2u
-XMb2o g4c b2d vss vss sg13_lv_nmos w=4u l=2u
-* about 0.2 pF for 60 degrees in the booster loop
-XCc4 g4c vss cap_cmim w=11.5u l=11.5u
+XMb2o b2 b2d vss vss sg13_lv_nmos w=4u l=2u
+* about 0.35 pF for 60 degrees in the booster loop
+XCc4 b2 vss cap_cmim w=15u l=15u
+
+* output follower for the differentiator, so that Cpz and Rd do not load out inside the CSA loop
+* Its bulk is tied to its source for a gain near 1, which the pole-zero ratio depends on.
+XMfol vss out outb outb sg13_lv_pmos w=100u l=0.5u ng=10
+* 20 uA at a saturation voltage near 0.1 V, because ss and cold leave it about 0.15 V
+XMfols outb vfollow vdd vdd sg13_lv_pmos w=200u l=1u ng=20
 
 .ends csa

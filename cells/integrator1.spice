@@ -9,9 +9,9 @@ xamp ref sum drive nbias vdd vss opamp
 
 * Set the gain and the pole
 * about 78 kOhm, 2.4 times Rd plus the CSA output, for about 140 mV at the shaper output from a 40 mV step
-xrf out sum vss rppd w=1u l=74.9u b=3
+xrf out sum vss rppd w=1u l=63.5u b=3
 * about 0.42 pF for Rf1 Cf1 = 32.8 ns
-xcf out sum cap_cmim w=16.53u l=16.53u
+xcf out sum cap_cmim w=16.94u l=16.94u
 
 * Load the long nets
 xwsum sum vss cparasitic c=10f

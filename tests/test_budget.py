@@ -57,10 +57,30 @@ def test_terms_follow_their_capacitance():
     channel = budget.Channel(CDET=20e-12, TPEAK=90e-9)
     chain = budget.build_chain(channel, 5e-9)
     weights = budget.chain_weights(chain, channel, [1.0])
-    point = type("Point", (), dict(S_vg_white=1e-18, Kv=1e-12, alpha=1.0, gm=30e-3, Cgs=2e-12, Cgd=1e-12))()
+    point = type("Point", (), dict(S_vg_white=1e-18, Kv=1e-12, alpha=1.0, gm=30e-3, Cgs=2e-12, Cgd=1e-12, ID=1.5e-3))()
     terms, CT = budget.enc_terms(channel, point, weights, 300.15)
     double = budget.Channel(CDET=40e-12, TPEAK=90e-9)
     terms2, CT2 = budget.enc_terms(double, point, weights, 300.15)
     assert terms2["resistors"] == pytest.approx(2 * terms["resistors"])
     assert terms2["m1_thermal"] / terms["m1_thermal"] == pytest.approx(CT2 / CT)
     assert terms2["leakage"] == pytest.approx(terms["leakage"])
+
+
+# Check that the NMOS input takes its share of M1's noise, and the gate resistor its 1/sqrt(R)
+def test_nmos_input_shares_the_gm():
+    point = type("Point", (), dict(S_vg_white=1e-18, Kv=1e-12, alpha=1.0, gm=30e-3, Cgs=2e-12, Cgd=1e-12, ID=1.5e-3))()
+    alone = budget.Channel(CDET=20e-12, TPEAK=90e-9, co_current=1e-15)
+    weights = budget.chain_weights(budget.build_chain(alone, 5e-9), alone, [1.0])
+    terms, CT = budget.enc_terms(alone, point, weights, 300.15)
+    single = (point.S_vg_white * CT ** 2 * weights["series"]) ** 0.5 / budget.q
+    assert terms["m1_thermal"] == pytest.approx(single, rel=1e-6)
+
+    # an NMOS input with M1's gm after its coupling halves M1's share
+    equal = budget.Channel(CDET=20e-12, TPEAK=90e-9, co_current=1e-3, co_gm_over_ID=30.0 / 0.82, co_coupling=0.82)
+    terms2, CT2 = budget.enc_terms(equal, point, weights, 300.15)
+    assert terms2["m1_thermal"] / terms["m1_thermal"] == pytest.approx(0.5 * CT2 / CT, rel=1e-6)
+
+    quadruple = budget.Channel(CDET=20e-12, TPEAK=90e-9, co_current=1e-3, co_gm_over_ID=30.0 / 0.82,
+                               co_coupling=0.82, R_gate=4 * equal.R_gate)
+    terms4, _ = budget.enc_terms(quadruple, point, weights, 300.15)
+    assert terms4["gate_resistor"] == pytest.approx(terms2["gate_resistor"] / 2, rel=1e-6)

@@ -35,6 +35,18 @@ def test_order_does_not_matter():
     assert contributors.largest(frequency, backward, 1.0)[0][0] == "b"
 
 
+# Sum the instances of one array before ranking, in either order
+def test_repeated_instances_are_summed():
+    frequency = [0.0, 1.0]
+    spectra = {"onoise_spectrum": [6.0, 6.0], "onoise_n.xm1_1.nsg13_lv_pmos": [3.0, 3.0],
+               "onoise_n.xm1_2.nsg13_lv_pmos": [4.0, 4.0], "onoise_n.xm3.nsg13_lv_nmos": [11 ** 0.5, 11 ** 0.5]}
+    ranked = contributors.largest(frequency, spectra, 1.0)
+    assert ranked[0] == ("n.xm1_*.nsg13_lv_pmos", pytest.approx(5.0 * contributors.ELECTRONS_PER_FC))
+    assert ranked[1][0] == "n.xm3.nsg13_lv_nmos"
+    reordered = dict(reversed(list(spectra.items())))
+    assert contributors.largest(frequency, reordered, 1.0)[0][0] == "n.xm1_*.nsg13_lv_pmos"
+
+
 @pytest.mark.parametrize("case", ["noise_garbled", "noise_unbalanced", "noise_no_height", "absent"])
 def test_bad_input_fails(case, tmp_path):
     source = CASES / case
