@@ -12,6 +12,10 @@ CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
 BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MC_BENCHES := baseline opamp_ac csa_dc recovery
+MC_FIGURES_baseline := baseline_mv
+MC_FIGURES_opamp_ac := vos_mv buffer_vos_mv
+MC_FIGURES_csa_dc := vref_in_mv
+MC_FIGURES_recovery := recovery_us tail_pct vref_step_mv
 CROSSINGS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
 RECORD_BENCHES := leakage supply
@@ -51,8 +55,9 @@ corner-%: extract
 # mismatch, 30 fixed-seed samples at typical
 mc: $(addprefix mc-,$(MC_BENCHES))
 
-mc-%: extract
-	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30
+mc-%: extract $(VENV)/installed
+	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 30 --out build/mc/$*
+	$(PYTHON) -m bodrin.mcstats build/mc/$*/spec/$* $(MC_FIGURES_$*)
 
 # the crossing corners, outside the sign-off
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))

@@ -25,6 +25,11 @@ meas tran vrefpeak max vrefshift from=100n to=6u
 let vref_step_mv = 1000*vrefpeak
 echo "vref_step_mv = $&vref_step_mv"
 
+* largest excursion from 0.5 to 1 us, in percent of the peak
+meas tran tailmax max excursion from=500n to=1u
+let tail_pct = 100*tailmax/(top - base)
+echo "tail_pct = $&tail_pct"
+
 let recovery_us = 1e6*(tleave - 100n)
 let band_mv = 1000*band
 if endexcursion < band

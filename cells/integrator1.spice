@@ -8,10 +8,10 @@
 xamp ref sum drive nbias vdd vss opamp
 
 * Set the gain and the pole
-* about 78 kOhm, 2.4 times Rd plus the CSA output, for about 140 mV at the shaper output from a 40 mV step
-xrf out sum vss rppd w=1u l=63.5u b=3
-* about 0.42 pF for Rf1 Cf1 = 32.8 ns
-xcf out sum cap_cmim w=16.94u l=16.94u
+* about 76 kOhm, which centres the channel gain in its window over the corners (30.8 to 39.7 mV/fC)
+xrf out sum vss rppd w=1u l=61.9u b=3
+* about 0.43 pF, so that Rf1 Cf1 stays at 32.8 ns
+xcf out sum cap_cmim w=17.15u l=17.15u
 
 * Load the long nets
 xwsum sum vss cparasitic c=10f

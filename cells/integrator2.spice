@@ -34,47 +34,47 @@ xblbuf blshift fbshift bldrive nbias vdd vss buffer
 xbypass blbuf fbshift cap_cmim w=30u l=30u
 
 * Divide v1 against vbl
-* R and G2 R from 7.5 kOhm units, 2 and 11, so G2 = 5.5 is a ratio of matched parts. The units
-* are 7.5 rather than 5 kOhm to cut the reference input's signal current, which sets how far
-* refbuf moves during a pulse.
-xrin1 in in1 vss rppd w=1u l=28.8u b=0
-xrin2 in1 plus vss rppd w=1u l=28.8u b=0
-* about 0.3 pF, a short pole that delays the pulse by about 2 ns to centre the peaking time
-xc3 in1 vss cap_cmim w=14u l=14u
-xrbl1 plus bl1 vss rppd w=1u l=28.8u b=0
-xrbl2 bl1 bl2 vss rppd w=1u l=28.8u b=0
-xrbl3 bl2 bl3 vss rppd w=1u l=28.8u b=0
-xrbl4 bl3 bl4 vss rppd w=1u l=28.8u b=0
-xrbl5 bl4 bl5 vss rppd w=1u l=28.8u b=0
-xrbl6 bl5 bl6 vss rppd w=1u l=28.8u b=0
-xrbl7 bl6 bl7 vss rppd w=1u l=28.8u b=0
-xrbl8 bl7 bl8 vss rppd w=1u l=28.8u b=0
-xrbl9 bl8 bl9 vss rppd w=1u l=28.8u b=0
-xrbl10 bl9 bl10 vss rppd w=1u l=28.8u b=0
-xrbl11 bl10 blbuf vss rppd w=1u l=28.8u b=0
-* about 0.37 pF, equal to the capacitor across G2 R on the other side so the divider stays balanced
-xc2 plus vss cap_cmim w=15.6u l=15.6u
+* R and G2 R from 10 kOhm units, 2 and 11, so G2 = 5.5 is a ratio of matched parts. The units
+* are 10 rather than 5 kOhm to cut the reference input's signal current, which sets how far
+* refbuf moves during a pulse (1.10 mV at ff and hot with 7.5 kOhm, 0.75 mV with 10 kOhm).
+xrin1 in in1 vss rppd w=1u l=38.4u b=0
+xrin2 in1 plus vss rppd w=1u l=38.4u b=0
+* about 0.23 pF, a short pole that delays the pulse by about 2 ns to centre the peaking time
+xc3 in1 vss cap_cmim w=12.1u l=12.1u
+xrbl1 plus bl1 vss rppd w=1u l=38.4u b=0
+xrbl2 bl1 bl2 vss rppd w=1u l=38.4u b=0
+xrbl3 bl2 bl3 vss rppd w=1u l=38.4u b=0
+xrbl4 bl3 bl4 vss rppd w=1u l=38.4u b=0
+xrbl5 bl4 bl5 vss rppd w=1u l=38.4u b=0
+xrbl6 bl5 bl6 vss rppd w=1u l=38.4u b=0
+xrbl7 bl6 bl7 vss rppd w=1u l=38.4u b=0
+xrbl8 bl7 bl8 vss rppd w=1u l=38.4u b=0
+xrbl9 bl8 bl9 vss rppd w=1u l=38.4u b=0
+xrbl10 bl9 bl10 vss rppd w=1u l=38.4u b=0
+xrbl11 bl10 blbuf vss rppd w=1u l=38.4u b=0
+* about 0.28 pF, equal to the capacitor across G2 R on the other side so the divider stays balanced
+xc2 plus vss cap_cmim w=13.5u l=13.5u
 
 * Amplify the difference
 xamp plus minus drive nbias vdd vss opamp
-xrref1 refbuf ref1 vss rppd w=1u l=28.8u b=0
-xrref2 ref1 minus vss rppd w=1u l=28.8u b=0
-xrfb1 minus fb1 vss rppd w=1u l=28.8u b=0
-xrfb2 fb1 fb2 vss rppd w=1u l=28.8u b=0
-xrfb3 fb2 fb3 vss rppd w=1u l=28.8u b=0
-xrfb4 fb3 fb4 vss rppd w=1u l=28.8u b=0
-xrfb5 fb4 fb5 vss rppd w=1u l=28.8u b=0
-xrfb6 fb5 fb6 vss rppd w=1u l=28.8u b=0
-xrfb7 fb6 fb7 vss rppd w=1u l=28.8u b=0
-xrfb8 fb7 fb8 vss rppd w=1u l=28.8u b=0
-xrfb9 fb8 fb9 vss rppd w=1u l=28.8u b=0
-xrfb10 fb9 fb10 vss rppd w=1u l=28.8u b=0
-xrfb11 fb10 out vss rppd w=1u l=28.8u b=0
+xrref1 refbuf ref1 vss rppd w=1u l=38.4u b=0
+xrref2 ref1 minus vss rppd w=1u l=38.4u b=0
+xrfb1 minus fb1 vss rppd w=1u l=38.4u b=0
+xrfb2 fb1 fb2 vss rppd w=1u l=38.4u b=0
+xrfb3 fb2 fb3 vss rppd w=1u l=38.4u b=0
+xrfb4 fb3 fb4 vss rppd w=1u l=38.4u b=0
+xrfb5 fb4 fb5 vss rppd w=1u l=38.4u b=0
+xrfb6 fb5 fb6 vss rppd w=1u l=38.4u b=0
+xrfb7 fb6 fb7 vss rppd w=1u l=38.4u b=0
+xrfb8 fb7 fb8 vss rppd w=1u l=38.4u b=0
+xrfb9 fb8 fb9 vss rppd w=1u l=38.4u b=0
+xrfb10 fb9 fb10 vss rppd w=1u l=38.4u b=0
+xrfb11 fb10 out vss rppd w=1u l=38.4u b=0
 * Integrate in the feedback
-* about 0.37 pF across G2 R, so that G2 R C = 30 ns. With the capacitor here rather than all at
+* about 0.28 pF across G2 R, so that G2 R C = 30 ns. With the capacitor here rather than all at
 * the + input, the amplifier's noise gain falls from 1 + G2 to about 2 above 5 MHz, which
 * removes most of its noise between 10 and 100 MHz.
-xlead minus out cap_cmim w=15.6u l=15.6u
+xlead minus out cap_cmim w=13.5u l=13.5u
 
 * Load the long nets
 xwin in vss cparasitic c=20f
