@@ -139,7 +139,7 @@ Shaper noise from the mirror loads
   The op-amp's PMOS loads gave more noise than the input pair (integrator1 at ff_hot: load 81 e-, pair 58 e-), because the kit's PMOS has a thermal noise factor near 1.4 in moderate inversion. The level-shifted mirror cannot give the loads more overdrive at ff and hot, where it has only about 0.27 V, so the noise was cut at the pair instead: W/L 250 gives 1.4 times the gm of W/L 62 at the same current and half the gate capacitance on the summing node. integrator1 gives 97 e- at ff_hot, of which Rf1 gives 72 e-. A 714 µm² pair was tried for the offset spread (0.37 mV σ) and dropped, because its gate capacitance on integrator1's summing node raised the amplifier's noise gain and the channel's ENC by 12 e- at ff_hot.
 
 Buffered vref moving 2.7 mV during 15 fC
-  Read on ``vrefbuf`` rather than on the bias cell's vref, the disturbance of a 15 fC pulse was 2.9 mV at tt with the former buffer and 2.7 to 3.3 mV (tt, ff_hot) with a level-shifted one of about 100 µA (``recovery``). integrator2's reference input draws about 8 µA more during the pulse, and that follower had 87 Ω at low frequency and 280 Ω at 5.6 MHz (an ac current into ``vrefbuf`` at tt). The vref buffer is now its own cell (``refbuffer``, 60 µA tail and 80 µA output stage), and the divider resistors of integrator2 are 7.5 kΩ units instead of 5 kΩ. The disturbance is 0.43 to 0.79 mV over the five corners. With the NMOS-input CSA it reached 1.10 mV at ff_hot (``recovery``, run s1), because the larger swing of v1 drew more signal current through the reference input. The divider units are now 10 kΩ, with integrator2's capacitors scaled by 0.75 to keep its time constants, and the disturbance is 0.37 to 0.74 mV (run s3). ENC moved by less than 1 e- at tt and ff_hot. A vref buffer output stage at 120 µA was tried first and dropped: with its driver's width kept it gave 0.81 mV at ff_hot but a buffer loop margin of 59.4° at ss_cold, and with a wider driver 0.80 mV and 56.7°.
+  Read on ``vrefbuf`` rather than on the bias cell's vref, the disturbance of a 15 fC pulse was 2.9 mV at tt with the former buffer and 2.7 to 3.3 mV (tt, ff_hot) with a level-shifted one of about 100 µA (``recovery``). integrator2's reference input draws about 8 µA more during the pulse, and that follower had 87 Ω at low frequency and 280 Ω at 5.6 MHz (an ac current into ``vrefbuf`` at tt). The vref buffer is now its own cell (``refbuffer``, 60 µA tail and 80 µA output stage), and the divider resistors of integrator2 are 7.5 kΩ units instead of 5 kΩ. The disturbance is 0.43 to 0.79 mV over the five corners. With the NMOS-input CSA it reached 1.10 mV at ff_hot (``recovery`` on the schematic before the change), because the larger swing of v1 drew more signal current through the reference input. The divider units are now 10 kΩ, with integrator2's capacitors scaled by 0.75 to keep its time constants, and the disturbance is 0.37 to 0.74 mV over the five corners (``recovery``). ENC moved by less than 1 e- at tt and ff_hot. A vref buffer output stage at 120 µA was tried first and dropped: with its driver's width kept it gave 0.81 mV at ff_hot but a buffer loop margin of 59.4° at ss_cold, and with a wider driver 0.80 mV and 56.7°.
 
 vbl buffer output stage at ss and hot
   The vbl buffer's output sits at vbl, 0.24 V, where a copy of the bias diode keeps only 21 mV above its saturation voltage at ss, 1.14 V, 85 °C (``shaper_dc``). The output stage now sinks its current through a 6 kΩ rppd, which has no saturation voltage, and the buffer's loop margin rose to 82° or more.
@@ -165,7 +165,7 @@ Attempt 2, more current and drain voltage in M1
   M1 had only 0.14 V of drain-source voltage at ff_hot, below its 0.15 V saturation voltage, so gm/gds was about 12. Lengthening the ``vcascp`` replica resistor gave M1 0.24 V and brought ff_hot to 949 e- (804 e- at tt). M1 at 1.5 mA (the budget's 4420 µm, the sink at 1.75 mA, M1's replica rescaled) then reached 909 e- at ff_hot and 769 e- at tt. It was not kept, because it broke two rows at tt: σ(vref − in) rose to 0.73 mV against 0.6 mV, since M1's current is the sink's minus the load's and both mirror errors reach it, and one baseline sample no longer converged. ss, −20 °C kept only 1 mV of room at the NMOS cascode, and ff_cold's peaking time fell to 72.4 ns. Doubling the cascode booster's current gained only 4 e-. The resistors, integrators and feedback current alone add up to about 614 e- at ff_hot, so more CSA current alone cannot reach 880 e- within the 4 mW limit.
 
 Attempt 3, an AC-coupled NMOS input and a buffered CSA output
-  The CSA now adds the gm of an NMOS input to M1's. Eight 100/0.3 µm devices sit at M1's drain and take 0.85 mA of its 1.5 mA, with their gates driven from ``in`` through a 10 pF cap_cmim and biased from ``vco`` through a 3.6 MΩ rppd. At L = 0.3 µm they give about three times M1's gm per unit of gate capacitance, so the series noise falls without a larger CT or more current in the fold sink, which carries only the difference of the two (0.8 mA). A PMOS follower drives the differentiator, so Rd and Cpz no longer load the cascode output inside the CSA loop (case D2). M1's drain-source voltage is taken from a replica of M1 over a replica of its cascode, so it follows M1's own saturation voltage (case D3). Measured with ``noise`` on the schematic (run s3 of ``signoff sim --schematic``):
+  The CSA now adds the gm of an NMOS input to M1's. Eight 100/0.3 µm devices sit at M1's drain and take 0.85 mA of its 1.5 mA, with their gates driven from ``in`` through a 10 pF cap_cmim and biased from ``vco`` through a 3.6 MΩ rppd. At L = 0.3 µm they give about three times M1's gm per unit of gate capacitance, so the series noise falls without a larger CT or more current in the fold sink, which carries only the difference of the two (0.8 mA). A PMOS follower drives the differentiator, so Rd and Cpz no longer load the cascode output inside the CSA loop (case D2). M1's drain-source voltage is taken from a replica of M1 over a replica of its cascode, so it follows M1's own saturation voltage (case D3). Measured with ``noise`` on the schematic, with the divider and Rf1 changes below:
 
   ========  =====  ======  ======  =======  =======
   Corner    tt     ff_hot  ss_hot  ff_cold  ss_cold
@@ -176,10 +176,10 @@ Attempt 3, an AC-coupled NMOS input and a buffered CSA output
   At ff_hot the largest contributors are the strip resistor (440 e-), M1 (402 e-), the interconnect and cable resistors (263 and 242 e-) and the NMOS input (216 e-). M1 and the NMOS input together give 456 e- against 641 e- from M1 alone in attempt 1, and everything but the detector and the input devices about 380 e- against 500 e-. The 3.6 MΩ bias resistor was chosen for the start-up: at 5.4 MΩ the NMOS gate settled in 388 µs at tt, beyond the start-up row.
 
 Slow tail after 15 fC at ff and hot
-  Before the ``refbuffer`` cell, ``out`` stayed 5.3 mV above its baseline 0.4 µs after a 15 fC pulse at ff_hot and 2.5 mV after 0.9 µs, about 1 % of the peak (``recovery`` with ``out`` and ``vrefout`` printed at fixed times). The tail was not a pole-zero error. The vref buffer, with its pair in triode (case D6), let ``vrefbuf`` move by 11.6 mV during the pulse, and the 100 kHz filter that feeds integrator1's reference integrated that move: ``vrefout`` stood 2.5 mV high at 0.3 µs and 1.6 mV at 0.5 µs, and integrator1 passed it to ``out``. With the level-shifted ``refbuffer`` and the 10 kΩ divider, ``vrefout`` stands 65 µV high at 0.3 µs and 56 µV at 0.5 µs, and ``out`` is within 0.15 mV (0.02 % of the peak) of its baseline from 1 µs on (ff_hot). ``recovery`` prints ``tail_pct``, the largest excursion from 0.5 to 1 µs in percent of the peak: 0.21 to 1.02 % over the corners (run s3), which is the shaper's own undershoot and ends near 1 µs. 30 mismatch samples return to the 1 % band within 0.24 to 0.38 µs at tt (row ``recovery_mismatch``).
+  Before the ``refbuffer`` cell, ``out`` stayed 5.3 mV above its baseline 0.4 µs after a 15 fC pulse at ff_hot and 2.5 mV after 0.9 µs, about 1 % of the peak (``recovery`` with ``out`` and ``vrefout`` printed at fixed times). The tail was not a pole-zero error. The vref buffer, with its pair in triode (case D6), let ``vrefbuf`` move by 11.6 mV during the pulse, and the 100 kHz filter that feeds integrator1's reference integrated that move: ``vrefout`` stood 2.5 mV high at 0.3 µs and 1.6 mV at 0.5 µs, and integrator1 passed it to ``out``. With the level-shifted ``refbuffer`` and the 10 kΩ divider, ``vrefout`` stands 65 µV high at 0.3 µs and 56 µV at 0.5 µs, and ``out`` is within 0.15 mV (0.02 % of the peak) of its baseline from 1 µs on (ff_hot). ``recovery`` prints ``tail_pct``, the largest excursion from 0.5 to 1 µs in percent of the peak: 0.21 to 1.02 % over the corners, which is the shaper's own undershoot and ends near 1 µs. 30 mismatch samples return to the 1 % band within 0.24 to 0.38 µs at tt (row ``recovery_mismatch``).
 
 Gain above its window at ff and cold
-  With integrator2's divider at 10 kΩ units (below), the gain at ff_cold rose to 40.75 mV/fC against at most 40.25, while ss_hot gave 31.6 mV/fC (``pulse``, run s2). Rf1 was shortened by 2.5 % and Cf1 enlarged to keep Rf1·Cf1, which centres the gain: 30.8 mV/fC at ss_hot to 39.7 mV/fC at ff_cold with the peaking times unchanged within 0.2 ns (run s3).
+  With integrator2's divider at 10 kΩ units (see the vref disturbance above), the gain at ff_cold rose to 40.75 mV/fC against at most 40.25, while ss_hot gave 31.6 mV/fC (``pulse`` before the change). Rf1 was shortened by 2.5 % and Cf1 enlarged to keep Rf1·Cf1, which centres the gain: 30.8 mV/fC at ss_hot to 39.7 mV/fC at ff_cold with the peaking times unchanged within 0.2 ns (``pulse`` at the five corners).
 
 Budget targets missed at typical
   The plan's ENC budget of 730 e- at typical is missed by about 90 e- (821 e-, ``noise`` at tt). M1 alone gives 541 e- where the budget expects 543, and the strip resistors 466 e- against 441, so most of the excess comes from the fold sink and its degeneration (about 250 e- together against 137), the boosters and the load. The plan's 2.5 mW is missed too (3.12 mW, ``power`` at tt, against the specification's 4 mW), because the two shaper op-amps draw 0.37 mA each for their 300 MHz and the two buffers with the level shifter another 0.18 mA, against 0.4 mA for the whole shaper in the plan.
