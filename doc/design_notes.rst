@@ -170,7 +170,39 @@ Budget targets missed at typical
 Layout of the CSA core and its feedback
 ---------------------------------------
 
-``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. The entries below were met while bringing both cells to zero DRC errors and an LVS match in ``signoff run signoff/csa.toml``.
+``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. Each script holds a table of its devices and places them in rows.
+
+In ``feedback``, Mf and the ten Mpz copies (2/5 µm) stand in one row, five copies on each side of Mf, with a shorted dummy at each end, and Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm, and the gate resistor as 62 rppd segments of 113 µm in series. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %) and the segments' length (7006 µm), so the schematic keeps one XCc and one XRg. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %, and the segment ends add about 8.5 kΩ (0.2 %) to the resistor's 3.6 MΩ.
+
+``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (56 devices and 17 ports in ``csa``, 12 devices and 5 ports in ``feedback``), and ``pm_csa`` is 77.8° or more at every corner on the extracted netlists.
+
+====================================  =============  ==============
+Figure (``signoff run``, extraction)  ``csa``        ``feedback``
+====================================  =============  ==============
+Size                                  165 × 301 µm   45.6 × 10.9 µm
+Area (``area_um2``)                   49519 µm²      497 µm²
+Wiring capacitance (``wiring_fF``)    5431 fF        32.4 fF
+====================================  =============  ==============
+
+The input net is wired short because its capacitance adds to the detector's in the noise. M1's gate straps are joined by two 1 µm risers, and one of them runs on up to the capacitor's top plates, which face away from the substrate. Magic's netlist (``make extract``) gives ``in`` 314 fF of wiring capacitance in ``csa``: 168 fF to ``vdd`` and 20 fF to ``vss``, so 188 fF to AC ground, with 91 fF to ``d1`` and 34 fF to ``gco``. A third riser over M1 added 14 fF.
+
+``loop_csa`` on the extracted cells (``signoff sim signoff/csa.toml loop_csa --corner CORNER``) against the schematic (the same with ``--schematic``):
+
+=========================  ==========  ================  ==============  ====================
+Figure                     tt          tt, schematic     ff_hot          ff_hot, schematic
+=========================  ==========  ================  ==============  ====================
+``pm_deg``                 79.14       85.78             79.67           86.00
+``ugf_mhz``                39.77       44.74             32.47           36.20
+``loopgain_5mhz_db``       18.53       19.24             16.76           17.38
+``b1_pm_deg``              65.58       67.80             65.07           66.90
+``b2_pm_deg``              62.95       65.06             62.25           64.39
+=========================  ==========  ================  ==============  ====================
+
+The wiring lowers the crossover by about 11 % and costs 6° of CSA margin and 2° in each booster loop. ``b2_pm_deg`` keeps only 2.25° above its 60° row at ff_hot, and ``loopgain_5mhz_db`` 0.76 dB above its 16 dB row. The other corners and the channel benches were not run on the new extraction.
+
+The LVS check of ``feedback`` is tested by a planted fault (``tests/faults/mpz_drain_to_in.patch``), which wires one Mpz drain to ``in``. ``signoff run signoff/csa.toml`` reports it in its faults stage as caught by ``lvs:feedback``.
+
+The entries below were met while bringing both cells to zero DRC errors and an LVS match.
 
 Feedback dummies counted by LVS
   The first feedback row shared every gate contact strip, so each end dummy had its gate on ``vgf`` and its drain and source on ``out``, and LVS counted it as a device that the schematic does not have. Each dummy now has its own gate, one poly space further out, tied with its drain and source to the substrate tap, and LVS drops it.
@@ -187,15 +219,24 @@ Dummies off their device's diffusion
 Latch-up rules LU.a and LU.b
   With taps only around the CSA's edge, the middle of the 50 to 100 µm rows lay more than 20 µm from a tap. A 1 µm tap strip now runs in every gap between rows, in the well and in the substrate.
 
+Cf taller than the shortened feedback row
+  With Mf and the copies at 2/5 µm, the row is 5.7 µm tall against Cf's 9.3 µm, and the via stacks that had reached Cf from under the row landed inside it. Magic reported Via4 on the bottom plate under the MIM (MIM.i) and TopVia1 within 1.17 µm of the MIM contact (MIM.c). Both stacks now stand in the gap between the row and Cf, and the plates are reached on Metal5 and TopMetal1.
+
+One EXTBlock marker for each gate-resistor segment
+  The 62 segments of the gate resistor are 0.98 µm apart, so the EXTBlock grown by 0.18 µm over each one left 0.12 µm gaps, and the kit's deck found 61 EXTB.b errors (space or notch of 0.31 µm). ``layout/extblock.py`` now closes gaps under 0.31 µm between the markers of one rppd cell.
+
+NMOS input tied to ground through the substrate
+  LVS failed on ``csa`` because M6's sources reached ``vss`` only through the substrate. The Metal5 bus above the PMOS well had been drawn under a net name of its own, so the script drew no via from it to M6's risers or to the ground trunk. The bus is now drawn as ``vss``. M6 carries 0.85 mA, so the trunk from the bottom ``vss`` bus runs on TopMetal1 (4 µm wide), where it drops well under a millivolt, rather than the few millivolts that Metal4 would give.
+
 The bias cell beside the drawn blocks
   Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes ``cells/bias.spice`` through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
 
 Channel benches slowed by one transistor a finger
-  Magic writes every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against 8.1 s and 11.3 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. On Magic's netlist those probes found no device, and ``csa_dc`` failed at tt and in all 30 samples because ``m1_a`` and ``m3_vdsat`` read exactly 0. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt, each timed beside one other run, and the whole of ``signoff run signoff/bodrin.toml`` takes 634 s on two cores. ``feedback`` is simulated as Magic extracts it, because it holds only 14 transistors.
+  On the earlier drawing of the CSA, before the NMOS input, Magic wrote every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against 8.1 s and 11.3 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices then, and 47 from 999 transistors on the present drawing). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. On Magic's netlist those probes found no device, and ``csa_dc`` failed at tt and in all 30 samples because ``m1_a`` and ``m3_vdsat`` read exactly 0. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt, each timed beside one other run, and the whole of ``signoff run signoff/bodrin.toml`` takes 634 s on two cores. ``feedback`` is simulated as Magic extracts it, because it holds only 13 transistors.
 
   Magic's own ``ext2spice merge`` was not used. It writes the first finger's junction areas under ``M``, and Magic gives the leftover diffusion of a net to one finger, so the merged netlist held 2.4 times the junction area of ``d1`` and 4.3 times that of ``sink``. ``bodrin.merge`` sums the areas of every finger on its own drain and source nets and divides them by the count. With ``m`` and the kit's subcircuit, a merged device gives the same current, admittance and noise as its fingers side by side to 10 digits. Written as one device with ``ng`` fingers and the total width instead, M1's drain admittance at 100 MHz came out 2 % lower.
 
-  The figures of both netlists, as ``signoff sim signoff/bodrin.toml`` (``loop_csa`` from ``signoff/csa.toml``) gives them:
+  The figures of both netlists of that earlier drawing, as ``signoff sim signoff/bodrin.toml`` (``loop_csa`` from ``signoff/csa.toml``) gave them:
 
   ==============  ===========  ============  ===============  ================
   Figure          Magic at tt  merged at tt  Magic at ff_hot  merged at ff_hot

@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 CELLS = ("feedback", "csa")
-WIDTH_PX = 600
+SIDE_PX = 600
 
 
 def draw(cell, source, target):
@@ -22,9 +22,10 @@ def draw(cell, source, target):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = int(WIDTH_PX * box.height() / box.width())
+    scale = SIDE_PX / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
     path = os.path.join(target, f"{cell}_layout.png")
-    view.save_image(path, WIDTH_PX, height)
+    view.save_image(path, width, height)
     print(f"layout_png: wrote {path} ({box.width():.1f} x {box.height():.1f} um)")
 
 

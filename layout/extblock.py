@@ -5,6 +5,8 @@ import sys
 import klayout.db as db
 
 GROW_UM = 0.18
+# Segments of one rppd cell closer than this share one marker (EXTB.b)
+GAP_UM = 0.31
 
 
 def mark(path):
@@ -19,7 +21,8 @@ def mark(path):
             continue
         region = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
         grow = int(round(GROW_UM / layout.dbu))
-        cell.shapes(marker).insert(region.merged().sized(grow))
+        close = int(round(GAP_UM / 2 / layout.dbu))
+        cell.shapes(marker).insert(region.merged().sized(grow).sized(close).sized(-close))
         count += 1
     layout.write(path)
     print(f"layout: EXTBlock added to {count} rppd cells of {path}")

@@ -5,8 +5,8 @@ set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layo
 
 # Sizes
 set copies 10
-set width 1
-set length 10
+set width 2
+set length 5
 set cap_side 8.1
 
 # Row order, common centroid about Mf, with a shorted dummy at each end
@@ -58,10 +58,10 @@ set row_right [expr {[lindex $xs end] + $cell_y}]
 set first_copy [lindex $xs 1]
 set last_copy [lindex $xs end-1]
 
-# Place Cf beside the row
+# Place Cf beside the row, with the via stacks of both plates in the gap, clear of the MIM
 set cap_half [expr {$cap_side / 2.0 + 0.6}]
-set top_half [expr {$cap_side / 2.0 - 0.2}]
 set cap_x [expr {$row_right + 3.0 + $cap_half}]
+set stack_x [expr {$row_right + 2.0}]
 place $cap XCf $cap_x 0
 
 # Set the bus heights
@@ -70,15 +70,13 @@ set pz_y [expr {-$pad - 0.05}]
 set in_y [expr {-$pad - 1.9}]
 set tap_y [expr {$in_y - 1.4}]
 
-# Wire out: every source but the dummies' and Cf's bottom plate
-rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$out_y - 0.3}] [expr {$cap_x - 1.0}] [expr {$out_y + 0.3}]
+# Wire out: every source but the dummies', then Cf's bottom plate
+rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$out_y - 0.3}] [expr {$stack_x + 0.5}] [expr {$out_y + 0.3}]
 foreach x [lrange $xs 1 end-1] {
     via 2 [expr {$x - 0.4}] [expr {$pad - 0.1}] [expr {$x + 0.4}] [expr {$pad + 0.1}]
 }
-set tab_x [expr {$cap_x - 2.5}]
-rect m5 [expr {$tab_x - 0.5}] [expr {$cap_half - 0.1}] [expr {$tab_x + 0.5}] [expr {$out_y + 0.3}]
-rect m3 [expr {$tab_x - 0.5}] [expr {$out_y - 0.3}] [expr {$tab_x + 0.5}] [expr {$out_y + 0.3}]
-stack 3 5 $tab_x $out_y
+stack 3 5 $stack_x $out_y
+rect m5 [expr {$stack_x - 0.5}] [expr {$out_y - 0.3}] [expr {$cap_x - $cap_half + 0.5}] [expr {$out_y + 0.3}]
 
 # Wire pz: the copies' drains
 rect m3 [expr {$first_copy - 0.45}] [expr {$pz_y - 0.3}] [expr {$last_copy + 0.45}] [expr {$pz_y + 0.3}]
@@ -92,11 +90,11 @@ foreach x $xs kind $order {
 set f_x [lindex $xs [lsearch $order f]]
 rect m2 [expr {$f_x - 0.3}] [expr {$in_y - 0.2}] [expr {$f_x + 0.3}] [expr {-$pad + 0.1}]
 via 2 [expr {$f_x - 0.3}] [expr {$in_y - 0.2}] [expr {$f_x + 0.3}] [expr {$in_y + 0.2}]
-set stack_x [expr {$cap_x - $top_half + 1.0}]
 rect m3 [expr {$f_x - 0.3}] [expr {$in_y - 0.5}] [expr {$stack_x + 0.5}] [expr {$in_y + 0.5}]
 rect m5 [expr {$stack_x - 0.5}] [expr {$in_y - 0.5}] [expr {$stack_x + 0.5}] [expr {$in_y + 0.5}]
 stack 3 6 $stack_x $in_y
-rect m6 [expr {$stack_x - 1.0}] [expr {$in_y - 1.0}] [expr {$stack_x + 1.0}] 0
+rect m6 [expr {$stack_x - 1.0}] [expr {$in_y - 1.0}] [expr {$cap_x - 1.0}] [expr {$in_y + 1.0}]
+rect m6 [expr {$cap_x - 3.0}] [expr {$in_y - 1.0}] [expr {$cap_x - 1.0}] 0
 
 # Tie the substrate under the row
 ptap [expr {[lindex $xs 0] - 0.5}] [expr {$tap_y - 0.15}] [expr {$cap_x + $cap_half}] [expr {$tap_y + 0.15}]
