@@ -1,14 +1,14 @@
 # Bodrin
 
-Bodrin is one channel of a multi-channel silicon-strip readout chip in IHP SG13G2, delivered as hard IP. A charge-sensitive amplifier (CSA) with a PMOS input integrates the holes collected on a DC-coupled 20 pF strip, and a pole-zero-cancelled CR-RC² shaper turns its falling step into a pulse that rises from a ground-referenced baseline and peaks about 90 ns after the charge arrives. The channel runs from one 1.2 V supply (1.14 to 1.26 V), is biased from one 10 µA reference current, and has no trim.
+Bodrin is one channel of a multi-channel silicon-strip readout chip in IHP SG13G2, delivered as hard IP. A charge-sensitive amplifier (CSA) with a PMOS input and an AC-coupled NMOS input beside it integrates the holes collected on a DC-coupled 20 pF strip, and a pole-zero-cancelled CR-RC² shaper turns its falling step into a pulse that rises from a ground-referenced baseline and peaks about 90 ns after the charge arrives. The channel runs from one 1.2 V supply (1.14 to 1.26 V), is biased from one 10 µA reference current, and has no trim.
 
 The input transistor is sized analytically. The EKV transconductance interpolation and the moderate-inversion noise factor are fitted to simulations of the kit's sg13_lv_pmos, and the series white, 1/f and parallel noise terms are summed with weights computed from the shaper's own transfer function (`make budget CDET=20p TPEAK=90n`).
 
 ```
- strip ─ 42 + 12.7 + 15 Ω ─ in ─┬─[csa]── csaout ──┬── Cpz ──┬── d ── Rd ── sum ─[integrator1]─ v1 ─[integrator2]─ out
- 20 pF, 1.5 MΩ to vref,         │   ▲              │         │                 inverting, Rf1 ∥ Cf1     vbl + G2·(v1 − vref)
- 5 nA leakage                   └─[feedback: Mf ∥ Cf]         │                                          buffered vref and vbl
-                                     └── 10 copies of Mf ─────┘
+ strip ─ 42 + 12.7 + 15 Ω ─ in ─┬─[csa]── csaout ─ follower ─ csabuf ─ Rb ─┬─ Cpz ──┬── d ── Rd ── sum ─[integrator1]─ v1 ─[integrator2]─ out
+ 20 pF, 1.5 MΩ to vref,         │   ▲                                   MOS cap       │                 inverting, Rf1 ∥ Cf1     vbl + G2·(v1 − vref)
+ 5 nA leakage                   └─[feedback: Mf ∥ Cf]                                 │                                          buffered vref and vbl
+                                     └── 10 copies of Mf ─────────────────────────────┘
  ibias ─[bias]─ CSA biases, vgf, vref, vbl, nbias ─► every block
 ```
 
@@ -53,7 +53,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 | `make check` | Runs the unit tests, builds the layouts and the merged CSA netlist, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. This is what CI runs. |
 | `make budget CDET=20p TPEAK=90n` | Fits the EKV model to the kit, prints the noise budget and the chosen input width, length and current, and writes `build/budget/budget.json`. |
 | `make corners` | Runs every bench at every corner. |
-| `make mc` | Runs the mismatch benches with 30 fixed-seed samples at typical. |
+| `make mc` | Runs the mismatch benches with 30 fixed-seed samples at typical and prints each figure's mean, sigma and extreme samples. |
+| `make records` | Runs the leakage and supply records of `benches/records.toml` at tt and ff_hot, outside the sign-off. |
 | `make crossings` | Runs the channel benches once at the crossing corners of `benches/crossings.toml` (ff at 1.14 V and 85 °C, and each process corner with the opposite passive corner), outside the sign-off. |
 | `make layout` | Draws `csa` and `feedback` in Magic and writes `build/layout/CELL.gds`. |
 | `make extract` | Extracts `csa` with Magic and writes `build/merged/csa.spice`, with each set of parallel fingers as one device. Both configurations simulate this netlist. |
@@ -67,8 +68,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 |---|---|
 | `cells/` | One SPICE subcircuit a block. Leaf cells: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`. Levels above: `integrator1`, `integrator2`, `channel`. |
 | `benches/` | One ngspice testbench a figure group, the detector model and the noise-contributor ranking. |
-| `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search) and the finger merging of extracted netlists. |
+| `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search), the finger merging of extracted netlists and the mismatch statistics. |
 | `layout/` | The Magic scripts that draw `csa` and `feedback`, and the configuration for Magic's own extraction of them. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
-| `tests/` | Unit tests and their input cases. |
+| `tests/` | Unit tests and their input cases, and the planted faults that the sign-off must catch. |
 | `doc/` | The design review table and the design notes. |
