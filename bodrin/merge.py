@@ -137,12 +137,32 @@ def merge_fingers(devices):
 
 
 def schematic_names(schematic):
-    """{terminal key: name} for each device that is alone on its nets in the schematic."""
+    """{terminal key: [(name, fingers)]} for the devices of the schematic."""
     found = {}
     for device in schematic.body:
         if isinstance(device, Device):
-            found.setdefault(terminals(device), []).append(device.name)
-    return {key: names[0] for key, names in found.items() if len(names) == 1}
+            fingers = number(device, "ng", 1.0) * number(device, "m", 1.0)
+            found.setdefault(terminals(device), []).append((device.name, fingers))
+    return found
+
+
+def split_array(device, partners):
+    """The merged device as its schematic instances, or None where the fingers do not divide evenly.
+
+    An array of repeated instances (M1's, for example) keeps its instance names, so that a testbench probes the
+    same devices on both netlists, and each instance draws its own mismatch as in the schematic."""
+    count = number(device, "m", 1.0)
+    sizes = {fingers for _, fingers in partners}
+    if len(sizes) != 1 or count != len(partners) * sizes.pop():
+        return None
+    each = count / len(partners)
+    instances = []
+    for name, _ in partners:
+        values = {key: value for key, value in device.values.items() if key != "m"}
+        if each != 1:
+            values["m"] = f"{each:g}"
+        instances.append(Device(name, list(device.nodes), device.model, values))
+    return instances
 
 
 def wire_capacitance(line):
@@ -163,16 +183,23 @@ def merge(extracted, schematic):
     merged = merge_fingers(transistors)
     others = [device for device in devices if not MOS.fullmatch(device.model)]
 
-    # Name each device after its schematic partner where both are alone on their nets
-    everything = merged + others
+    # Name each device after its schematic partners where both sides are alone on their nets
     taken = {}
-    for device in everything:
+    for device in merged + others:
         taken.setdefault(terminals(device), []).append(device)
-    named = 0
+    everything, named = [], 0
     for key, alike in taken.items():
-        if len(alike) == 1 and key in names:
-            alike[0].name = names[key]
+        partners = names.get(key, [])
+        if len(alike) == 1 and len(partners) == 1:
+            alike[0].name = partners[0][0]
             named += 1
+        elif len(alike) == 1 and partners:
+            instances = split_array(alike[0], partners)
+            if instances:
+                everything.extend(instances)
+                named += len(instances)
+                continue
+        everything.extend(alike)
     seen = [device.name.lower() for device in everything]
     if len(set(seen)) != len(seen):
         raise NetlistError(f"two devices of {extracted.name} would share a name")

@@ -45,13 +45,27 @@ def test_sizes_kept_apart(tmp_path, capsys):
     assert all(value(dummies, key) == 0 for key in merge.AREAS)
 
 
-# Name a device only where it and its schematic partner are alone on their nets
+# Name a device after its schematic partner, and split an array back into its instances
 def test_names(tmp_path, capsys):
     devices, _, summary = run_known(tmp_path, capsys)
-    assert set(devices) == {"XM1", "XM2", "X3", "X6", "XR1"}
-    assert value(devices["X6"], "m") == 2
+    assert set(devices) == {"XM1", "XM2", "X3", "XM3a", "XM3b", "XR1"}
+    assert "m" not in devices["XM3a"].values and "m" not in devices["XM3b"].values
+    assert devices["XM3a"].values["as"] == devices["XM3b"].values["as"]
     assert "8 transistors in 4 devices" in summary
-    assert "3 of 5 devices named" in summary
+    assert "5 of 6 devices named" in summary
+
+
+# Leave an array unnamed where its fingers do not divide evenly among the instances
+def test_uneven_array(tmp_path, capsys):
+    schematic = (KNOWN / "schematic.spice").read_text().replace(
+        "XM3b n2 g n1 b sg13_lv_pmos w=1u l=1u", "XM3b n2 g n1 b sg13_lv_pmos w=2u l=1u ng=2")
+    (tmp_path / "schematic.spice").write_text(schematic)
+    out = tmp_path / "pair.spice"
+    assert merge.main([str(KNOWN / "pair.spice"), "--schematic", str(tmp_path / "schematic.spice"), "--out", str(out)]) == 0
+    subcircuit = merge.read_subcircuit(out.read_text(), "pair")
+    devices = {item.name: item for item in subcircuit.body if isinstance(item, merge.Device)}
+    assert value(devices["X6"], "m") == 2
+    assert "3 of 5 devices named" in capsys.readouterr().out
 
 
 # Copy the wiring capacitors as they are
