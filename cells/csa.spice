@@ -102,8 +102,8 @@ XMb2a b2 b2a b2t vdd sg13_lv_pmos w=20u l=1u ng=2
 XMb2b b2d b2b b2t vdd sg13_lv_pmos w=20u l=1u ng=2
 XMb2m b2d b2d vss vss sg13_lv_nmos w=4u l=2u
 XMb2o b2 b2d vss vss sg13_lv_nmos w=4u l=2u
-* about 0.35 pF for 60 degrees in the booster loop
-XCc4 b2 vss cap_cmim w=15u l=15u
+* about 0.48 pF, for 65 degrees or more in the booster loop with the extracted wiring
+XCc4 b2 vss cap_cmim w=17.5u l=17.5u
 
 * output follower for the differentiator, so that Cpz and Rd do not load out inside the CSA loop
 * Its bulk is tied to its source for a gain near 1, which the pole-zero ratio depends on.
