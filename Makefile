@@ -71,7 +71,7 @@ records: $(foreach bench,$(RECORD_BENCHES),$(addprefix record-$(bench)-,$(RECORD
 record-%: extract
 	-$(SIGNOFF) sim benches/records.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/records/$*
 
-# drawn cells, one Magic run each, with the EXTBlock marker that Magic leaves out of rppd
+# drawn cells, one Magic run each, with the resistor markers that Magic leaves out
 layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py

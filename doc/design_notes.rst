@@ -189,33 +189,33 @@ Layout of the CSA core and its feedback
 
 ``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. Each script holds a table of its devices and places them in rows.
 
-In ``feedback``, Mf and the ten Mpz copies (2/5 µm) stand in one row, five copies on each side of Mf, with a shorted dummy at each end, and Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm, and the gate resistor as 62 rppd segments of 113 µm in series. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %) and the segments' length (7006 µm), so the schematic keeps one XCc and one XRg. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %, and the segment ends add about 8.5 kΩ (0.2 %) to the resistor's 3.6 MΩ.
+In ``feedback``, Mf and the ten Mpz copies (2/5 µm) stand in one row, five copies on each side of Mf, with a shorted dummy at each end, and Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %), so the schematic keeps one XCc. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %. The gate resistor is eleven rhigh segments of 110.7 µm in series (XRg1 to XRg11, about 3.6 MΩ), which LVS matches one by one against the schematic's. They stand in one guard ring to the right of the PMOS well, under the top of the coupling capacitor, and a 26 µm Metal4 riser beside the ring takes the ``gco`` end to the ``gco`` bus. Each joint carries a label with its schematic net name (``rg1`` to ``rg10``), so the merged netlist names every segment after its schematic device.
 
-``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (56 devices and 17 ports in ``csa``, 12 devices and 5 ports in ``feedback``), and ``pm_csa`` is 77.8° or more at every corner on the extracted netlists.
+``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (66 devices and 17 ports in ``csa``, 12 devices and 5 ports in ``feedback``), and ``pm_csa`` is 77.8° or more at every corner on the extracted netlists.
 
 ====================================  =============  ==============
 Figure (``signoff run``, extraction)  ``csa``        ``feedback``
 ====================================  =============  ==============
-Size                                  165 × 301 µm   45.6 × 10.9 µm
-Area (``area_um2``)                   49519 µm²      497 µm²
-Wiring capacitance (``wiring_fF``)    5431 fF        32.4 fF
+Size                                  161 × 272 µm   45.6 × 10.9 µm
+Area (``area_um2``)                   43795 µm²      497 µm²
+Wiring capacitance (``wiring_fF``)    4784 fF        32.4 fF
 ====================================  =============  ==============
 
-The input net is wired short because its capacitance adds to the detector's in the noise. M1's gate straps are joined by two 1 µm risers, and one of them runs on up to the capacitor's top plates, which face away from the substrate. Magic's netlist (``make extract``) gives ``in`` 314 fF of wiring capacitance in ``csa``: 168 fF to ``vdd`` and 20 fF to ``vss``, so 188 fF to AC ground, with 91 fF to ``d1`` and 34 fF to ``gco``. A third riser over M1 added 14 fF.
+The input net is wired short because its capacitance adds to the detector's in the noise. M1's gate straps are joined by two 1 µm risers, and one of them runs on up to the capacitor's top plates, which face away from the substrate. Magic's netlist (``make extract``) gives ``in`` 313 fF of wiring capacitance in ``csa``: 168 fF to ``vdd`` and 20 fF to ``vss``, so 188 fF to AC ground, with 91 fF to ``d1`` and 34 fF to ``gco``. A third riser over M1 added 14 fF.
 
 ``loop_csa`` on the extracted cells (``signoff sim signoff/csa.toml loop_csa --corner CORNER``) against the schematic (the same with ``--schematic``):
 
 =========================  ==========  ================  ==============  ====================
 Figure                     tt          tt, schematic     ff_hot          ff_hot, schematic
 =========================  ==========  ================  ==============  ====================
-``pm_deg``                 79.14       85.78             79.67           86.00
-``ugf_mhz``                39.77       44.74             32.47           36.20
-``loopgain_5mhz_db``       18.53       19.24             16.76           17.38
-``b1_pm_deg``              65.58       67.80             65.07           66.90
-``b2_pm_deg``              62.95       65.06             62.25           64.39
+``pm_deg``                 79.11       85.87             79.64           86.08
+``ugf_mhz``                39.81       45.41             32.35           36.51
+``loopgain_5mhz_db``       18.54       19.36             16.75           17.47
+``b1_pm_deg``              65.57       67.73             65.10           66.84
+``b2_pm_deg``              62.95       65.05             62.27           64.40
 =========================  ==========  ================  ==============  ====================
 
-The wiring lowers the crossover by about 11 % and costs 6° of CSA margin and 2° in each booster loop. ``b2_pm_deg`` keeps only 2.25° above its 60° row at ff_hot, and ``loopgain_5mhz_db`` 0.76 dB above its 16 dB row. The other corners and the channel benches were not run on the new extraction.
+The wiring lowers the crossover by 11 to 12 % and costs 6° to 7° of CSA margin and about 2° in each booster loop. ``b2_pm_deg`` keeps only 2.27° above its 60° row at ff_hot, and ``loopgain_5mhz_db`` 0.75 dB above its 16 dB row. Of the channel benches, only ``noise`` at tt and ff_hot and ``startup`` at tt were run on the present extraction (see the last entry below).
 
 The LVS check of ``feedback`` is tested by a planted fault (``tests/faults/mpz_drain_to_in.patch``), which wires one Mpz drain to ``in``. ``signoff run signoff/csa.toml`` reports it in its faults stage as caught by ``lvs:feedback``.
 
@@ -225,7 +225,7 @@ Feedback dummies counted by LVS
   The first feedback row shared every gate contact strip, so each end dummy had its gate on ``vgf`` and its drain and source on ``out``, and LVS counted it as a device that the schematic does not have. Each dummy now has its own gate, one poly space further out, tied with its drain and source to the substrate tap, and LVS drops it.
 
 Resistors missing in LVS
-  Magic writes its rppd cells without the EXTBlock marker (111/0), so LVS found no resistor in the CSA. ``make layout`` adds EXTBlock over each rppd's poly, grown by 0.18 µm, after Magic has written the GDS (``layout/extblock.py``).
+  Magic writes its rppd cells without the EXTBlock marker (111/0), so LVS found no resistor in the CSA. ``make layout`` adds EXTBlock over each rppd's poly, grown by 0.18 µm, after Magic has written the GDS (``layout/extblock.py``). An rhigh also lacks nSD (7/0), and Magic's GDS input reads a resistor without nSD as rppd. The script adds nSD over the same area as EXTBlock on every rhigh, as the kit's rule Rhi.c asks.
 
 Metal2 0.15 µm from the gate bar
   On a multi-finger device with L ≥ 0.42 µm and the gate contact on one side only, the kit's generator draws full-length source and drain vias 0.15 µm from the Metal2 gate bar, where M2.b asks for 0.21 µm. These devices are drawn with 90 % via coverage. A single finger drawn with ``conn_gates 1`` got a Metal2 gate bar across its own columns, so that option is given only to rows of more than one finger.
@@ -240,7 +240,7 @@ Cf taller than the shortened feedback row
   With Mf and the copies at 2/5 µm, the row is 5.7 µm tall against Cf's 9.3 µm, and the via stacks that had reached Cf from under the row landed inside it. Magic reported Via4 on the bottom plate under the MIM (MIM.i) and TopVia1 within 1.17 µm of the MIM contact (MIM.c). Both stacks now stand in the gap between the row and Cf, and the plates are reached on Metal5 and TopMetal1.
 
 One EXTBlock marker for each gate-resistor segment
-  The 62 segments of the gate resistor are 0.98 µm apart, so the EXTBlock grown by 0.18 µm over each one left 0.12 µm gaps, and the kit's deck found 61 EXTB.b errors (space or notch of 0.31 µm). ``layout/extblock.py`` now closes gaps under 0.31 µm between the markers of one rppd cell.
+  The segments of the gate resistor are 0.98 µm apart, so the EXTBlock grown by 0.18 µm over each one left 0.12 µm gaps, and the kit's deck found 61 EXTB.b errors on the 62 rppd segments of the first drawing (space or notch of 0.31 µm). ``layout/extblock.py`` now closes gaps under 0.31 µm between the markers of one rppd cell.
 
 NMOS input tied to ground through the substrate
   LVS failed on ``csa`` because M6's sources reached ``vss`` only through the substrate. The Metal5 bus above the PMOS well had been drawn under a net name of its own, so the script drew no via from it to M6's risers or to the ground trunk. The bus is now drawn as ``vss``. M6 carries 0.85 mA, so the trunk from the bottom ``vss`` bus runs on TopMetal1 (4 µm wide), where it drops well under a millivolt, rather than the few millivolts that Metal4 would give.
@@ -271,3 +271,8 @@ Input current lost through the shunt resistors
 
 Operating points lost without the wire loads
   On the merged netlist, ``signoff run signoff/bodrin.toml`` found no operating point in ``loop_csa`` at ss_cold, in sample 2 of ``csa_dc`` and in sample 7 of ``baseline`` at tt, after gmin stepping, source stepping and the transient fallback had all failed. The schematic of ``csa``, now without its estimated wire loads, fails the same way in ``loop_csa`` at ss_cold. The cause is the start that the benches give Newton, which only sets ``in``. The three capacitors do not change the DC solution, only the path that the stepping methods and the transient fallback take to it. Magic's per-finger netlist converged at ss_cold through source stepping. A ``.nodeset`` of the CSA output (0.5 V in ``loop_csa``, 0.66 V in the channel benches) beside that of ``in`` made all three cases converge, to a phase margin of 109.3° at ss_cold, a baseline of 309.2 mV in sample 7 and 9.59 mV of vref above ``in`` in sample 2. The benches do not carry that nodeset yet, so ``pm_csa``, ``csa_open_loop_gain``, ``baseline_sigma`` and ``vref_offset_sigma`` fail in the sign-off until they do.
+
+Gate resistor noise from its line capacitance
+  With the gate resistor drawn as 62 rppd segments of 113 µm, the extracted channel gave an ENC of 732.3 e- at tt and 855.8 e- at ff_hot (``noise``), against 699.1 and 818.5 e- on the schematic. All of the difference came from the segments, which gave 271 e- at tt against 141 e- for the lumped resistor, summed from the noise bench's device spectra. The 7 mm of rppd has about 0.67 pF of substrate capacitance, which makes the resistor a distributed RC line. In the shaper's band the segments nearest ``gco`` act as a much smaller resistor, whose current noise is larger. A schematic with the same 62 segments gave 734.1 e- at tt. Raising Cc to 20 pF with 1.8 MΩ gave 710 e- at tt, but start-up then took 354 µs at tt against the 300 µs row.
+
+  rhigh has 5.2 times the resistance of rppd per length for the same capacitance, so the line is now eleven rhigh segments of 110.7 µm (1218 µm) in the schematic and in the layout. The schematic gives 701.8 e- at tt and 827.7 e- at ff_hot, and starts up in 222.8 µs at tt. The extracted channel gives 701.0 e- at tt and 826.6 e- at ff_hot, of which the eleven segments contribute 171 e- at tt and 213 e- at ff_hot. It starts up in 130.7 µs at tt (``startup``). After 50 µs its ``gco`` follows the schematic's within 0.7 mV. The two start-up figures differ because ``out`` undershoots its settled level from about 140 µs on, by at most 2.45 mV on the schematic and 1.55 mV on the extracted netlist. The schematic's last crossing of the 2 mV band therefore comes on the way back, and the extracted one on the way down.

@@ -50,8 +50,8 @@ set capacitors {
 # Coupling capacitor: side and pitch of the pieces, and the lower left corner of their Metal5
 set coupling {27.3 29.1 9.0 182.4}
 
-# Gate resistor: segment width, length and count, and the lower left corner of its guard ring
-set gate_resistor {0.5 113 62 97.5 182.6}
+# Gate resistor (rhigh): segment width, length and count, and the lower left corner of its guard ring
+set gate_resistor {0.5 110.7 11 123.0 156.0}
 
 # Buses on Metal5: bottom edge and height
 set buses {
@@ -360,9 +360,11 @@ for {set row 0} {$row < 3} {incr row} {
 }
 wire in m6 [expr {$cap_x + 1.0}] [expr {$cap_y + $half}] [expr {$cap_x + 5.0}] [expr {$cap_top - $half}]
 
-# Place the gate resistor as series segments, joined in turn at the top and the bottom
+# Place the gate resistor as series segments, joined in turn at the top and the bottom, with
+# gco at the bottom of the first and vco at the top of the last. Each joint is labelled with its
+# schematic net, so that the merged netlist names each segment after its schematic device.
 lassign $gate_resistor rg_w rg_l segments rg_x rg_y
-set rg [device rppd w $rg_w l $rg_l nx $segments guard 1 bar 0]
+set rg [device rhigh w $rg_w l $rg_l nx $segments guard 1 bar 0]
 lassign [cell_box $rg] x1 y1 x2 y2
 set rg_centre_x [expr {$rg_x - $x1}]
 set rg_centre_y [expr {$rg_y - $y1}]
@@ -372,7 +374,10 @@ set head_bottom [expr {$rg_centre_y - $rg_l / 2.0 - 0.425}]
 for {set k 0} {$k < $segments - 1} {incr k} {
     set x [expr {$rg_centre_x + ($k - ($segments - 1) / 2.0) * 0.98}]
     set y [expr {$k % 2 ? $head_bottom : $head_top}]
-    wire rg$k m2 [expr {$x - 0.18}] $y [expr {$x + 0.98 + 0.18}] [expr {$y + 0.37}]
+    set net rg[expr {$segments - 1 - $k}]
+    wire $net m2 [expr {$x - 0.18}] $y [expr {$x + 0.98 + 0.18}] [expr {$y + 0.37}]
+    box values ${x}um ${y}um [expr {$x + 0.98}]um [expr {$y + 0.37}]um
+    label $net c m2
 }
 set rg_first [expr {$rg_centre_x - ($segments - 1) / 2.0 * 0.98}]
 set rg_last [expr {$rg_centre_x + ($segments - 1) / 2.0 * 0.98}]
@@ -386,16 +391,19 @@ riser in $x 2.0 [top XM1 3 gate] 191.0
 wire in m5 [expr {$x + 0.5}] 189.5 [expr {$x + 1.5}] 190.5
 wire in m6 $x 189.0 [expr {$cap_x + 3.0}] 191.0
 
-# Wire gco: the NMOS input's gates, the capacitor's bottom plates and the gate resistor
-bus gco 5.8 [expr {$rg_first + 0.6}]
-foreach x {12.0 25.0 38.0 51.0} {
-    riser gco $x 1.0 [bottom XM6 0 gate] [expr {[bus_bottom gco] + 1.0}]
+# Wire gco: the NMOS input's gates, the capacitor's bottom plates and the gate resistor, whose
+# end is brought out beside its guard ring
+set x [expr {$rg_x - 2.0}]
+bus gco 5.8 [expr {$x + 1.0}]
+foreach column {12.0 25.0 38.0 51.0} {
+    riser gco $column 1.0 [bottom XM6 0 gate] [expr {[bus_bottom gco] + 1.0}]
 }
-wire gco m2 [expr {$rg_first - 0.18}] [expr {[bus_bottom gco] + 0.3}] [expr {$rg_first + 0.18}] [expr {$head_bottom + 0.37}]
-stack 2 5 $rg_first [expr {[bus_bottom gco] + 0.6}]
+wire gco m2 $x $head_bottom [expr {$rg_first + 0.18}] [expr {$head_bottom + 0.37}]
+stack 2 4 [expr {$x + 0.5}] [expr {$head_bottom + 0.185}]
+riser gco $x 1.0 [expr {$head_bottom - 0.3}] [bus_top gco]
 
 # Wire vco: the gate resistor's other end
-wire vco m2 [expr {$rg_last - 0.18}] [expr {[bus_bottom gco] + 0.3}] [expr {$rg_last + 0.18}] [expr {$head_bottom + 0.37}]
+wire vco m2 [expr {$rg_last - 0.18}] $head_top [expr {$rg_last + 0.5}] [expr {$head_top + 0.37}]
 
 # Wire vdd: the input device's sources, the resistors, the followers and the well
 bus vdd 0.0 150.0
@@ -588,7 +596,7 @@ set x [left XMb2fb 0 gate]
 pin vloadc m3 $x [bottom XMb2fb 0 gate] [expr {$x + 0.6}] [top XMb2fb 0 gate] 11
 set x [left XMfols 0 gate]
 pin vfollow m3 $x [bottom XMfols 0 gate] [expr {$x + 1.0}] [top XMfols 0 gate] 12
-pin vco m2 [expr {$rg_last - 0.18}] [expr {[bus_bottom gco] + 0.3}] [expr {$rg_last + 0.18}] [expr {[bus_bottom gco] + 1.0}] 13
+pin vco m2 [expr {$rg_last - 0.18}] $head_top [expr {$rg_last + 0.5}] [expr {$head_top + 0.37}] 13
 pin nbias m3 $nbias_x 64.4 [expr {$nbias_x + 1.0}] 65.0 14
 pin vdd m5 70.0 [bus_bottom vdd] 72.0 [bus_top vdd] 15
 pin vss m5 70.0 [bus_bottom vss] 72.0 [bus_top vss] 16

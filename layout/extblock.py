@@ -1,12 +1,22 @@
-"""Add the EXTBlock marker (111/0) that Magic leaves out of its rppd cells."""
+"""Add the resistor markers that Magic leaves out of its GDS."""
 
 import sys
 
 import klayout.db as db
 
 GROW_UM = 0.18
-# Segments of one rppd cell closer than this share one marker (EXTB.b)
+# Segments of one resistor cell closer than this share one marker (EXTB.b)
 GAP_UM = 0.31
+
+EXTBLOCK = (111, 0)
+NSD = (7, 0)
+
+# Markers for each kind of poly resistor
+MARKERS = {
+    "rppd": (EXTBLOCK,),
+    # Without nSD over its poly, Magic reads an rhigh back as rppd
+    "rhigh": (EXTBLOCK, NSD),
+}
 
 
 def mark(path):
@@ -14,18 +24,20 @@ def mark(path):
     layout.read(path)
     poly = layout.layer(5, 0)
     body = layout.layer(128, 0)
-    marker = layout.layer(111, 0)
-    count = 0
+    counts = dict.fromkeys(MARKERS, 0)
+    grow = int(round(GROW_UM / layout.dbu))
+    close = int(round(GAP_UM / 2 / layout.dbu))
     for cell in layout.each_cell():
-        if not cell.name.startswith("rppd"):
+        kind = next((kind for kind in MARKERS if cell.name.startswith(kind)), None)
+        if kind is None:
             continue
         region = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
-        grow = int(round(GROW_UM / layout.dbu))
-        close = int(round(GAP_UM / 2 / layout.dbu))
-        cell.shapes(marker).insert(region.merged().sized(grow).sized(close).sized(-close))
-        count += 1
+        marker = region.merged().sized(grow).sized(close).sized(-close)
+        for layer, datatype in MARKERS[kind]:
+            cell.shapes(layout.layer(layer, datatype)).insert(marker)
+        counts[kind] += 1
     layout.write(path)
-    print(f"layout: EXTBlock added to {count} rppd cells of {path}")
+    print(f"layout: markers added to {counts['rppd']} rppd and {counts['rhigh']} rhigh cells of {path}")
 
 
 if __name__ == "__main__":
