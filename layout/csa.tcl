@@ -44,7 +44,7 @@ set resistors {
 # Capacitors (cap_cmim): side, centre and the net of the top plate
 set capacitors {
     XCc3 26   142.0 42.0  b1
-    XCc4 15   145.0 70.0  b2
+    XCc4 17.5 145.0 70.0  b2
 }
 
 # Coupling capacitor: side and pitch of the pieces, and the lower left corner of their Metal5
