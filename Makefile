@@ -7,7 +7,7 @@ CONFIG := signoff/bodrin.toml
 CDET ?= 20p
 TPEAK ?= 90n
 
-BLOCK_BENCHES := csa_dc bias_dc opamp_ac loop_csa loop_int shaper_dc
+BLOCK_BENCHES := csa_dc csa_op bias_dc opamp_ac loop_csa loop_int shaper_dc
 CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
 BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot

@@ -36,22 +36,23 @@ XM6_7 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
 XM6_8 d1 gco vss vss sg13_lv_nmos w=100u l=0.3u ng=10
 * about 10 pF, large against the 1.4 pF of the NMOS gate, so the gate follows in
 XCc in gco cap_cmim w=82u l=82u
-* about 3.6 Mohm from the NMOS input level in the bias cell, in segments as drawn
-* Its current noise moves the NMOS gate, which the loop refers to in, so it costs about 1.9 times a
-* resistor at in. A larger value settles too slowly after power-up (388 us at 5.4 Mohm, tt).
+* about 2.7 Mohm from the NMOS input level in the bias cell, in segments as drawn
+* Its current noise moves the NMOS gate, which the loop refers to in. The gate and in settle
+* together after power-up, about twice as slowly as R times Cc, and rhigh rises by 11 % at -20 C,
+* so 3.6 Mohm took 336 us at ss and cold.
 * rhigh rather than rppd, because the substrate capacitance along the line makes the segments near
 * gco act as a much smaller resistor in the shaper's band; rhigh has a fifth of rppd's length.
-XRg1 vco rg1 vss rhigh w=0.5u l=110.7u b=0
-XRg2 rg1 rg2 vss rhigh w=0.5u l=110.7u b=0
-XRg3 rg2 rg3 vss rhigh w=0.5u l=110.7u b=0
-XRg4 rg3 rg4 vss rhigh w=0.5u l=110.7u b=0
-XRg5 rg4 rg5 vss rhigh w=0.5u l=110.7u b=0
-XRg6 rg5 rg6 vss rhigh w=0.5u l=110.7u b=0
-XRg7 rg6 rg7 vss rhigh w=0.5u l=110.7u b=0
-XRg8 rg7 rg8 vss rhigh w=0.5u l=110.7u b=0
-XRg9 rg8 rg9 vss rhigh w=0.5u l=110.7u b=0
-XRg10 rg9 rg10 vss rhigh w=0.5u l=110.7u b=0
-XRg11 rg10 gco vss rhigh w=0.5u l=110.7u b=0
+XRg1 vco rg1 vss rhigh w=0.5u l=83u b=0
+XRg2 rg1 rg2 vss rhigh w=0.5u l=83u b=0
+XRg3 rg2 rg3 vss rhigh w=0.5u l=83u b=0
+XRg4 rg3 rg4 vss rhigh w=0.5u l=83u b=0
+XRg5 rg4 rg5 vss rhigh w=0.5u l=83u b=0
+XRg6 rg5 rg6 vss rhigh w=0.5u l=83u b=0
+XRg7 rg6 rg7 vss rhigh w=0.5u l=83u b=0
+XRg8 rg7 rg8 vss rhigh w=0.5u l=83u b=0
+XRg9 rg8 rg9 vss rhigh w=0.5u l=83u b=0
+XRg10 rg9 rg10 vss rhigh w=0.5u l=83u b=0
+XRg11 rg10 gco vss rhigh w=0.5u l=83u b=0
 
 * cascode on M1 and the NMOS input, carrying the difference of their currents into the fold node
 XM2 fold vcascp d1 vdd sg13_lv_pmos w=2000u l=0.13u ng=100

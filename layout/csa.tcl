@@ -51,7 +51,7 @@ set capacitors {
 set coupling {27.3 29.1 9.0 182.4}
 
 # Gate resistor (rhigh): segment width, length and count, and the lower left corner of its guard ring
-set gate_resistor {0.5 110.7 11 123.0 156.0}
+set gate_resistor {0.5 83 11 123.0 156.0}
 
 # Buses on Metal5: bottom edge and height
 set buses {

@@ -1,0 +1,59 @@
+* csa operating point
+
+* supplies, the CSA on its own source so that its current can be read
+Vdd vdd 0 {vdd}
+Vcsa vdd vddcsa 0
+
+* reference current with its source resistance
+Iref vdd ibias 10u
+Rref vdd ibias 10meg
+
+Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vdd 0 bias
+Xcsa in out outb b1 b1 b2 b2 vsink vcascp vload vfold vloadc vfollow vco nbias vddcsa 0 csa
+Xfeedback in out pz vgf 0 feedback
+
+* strip with its bias resistor, leakage and series resistors
+.include $ROOT/benches/detector.spice
+Xdet strip in vref detector
+
+* shaper stand-in at pz: 1 pF from out, 21 kohm into a virtual ground at vref
+Cpz outb pz 1p
+Rd pz dground 21k
+Edground dground 0 vref 0 1
+
+* guess for the operating point at in and vref, which otherwise fails to converge at some corners
+.nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385}
+
+.control
+set num_threads=1
+* smallest drain-source voltage above saturation at rest, signal path and feedback
+* The booster mirror diodes are left out, since their drain sits at their gate.
+op
+set devices = ( xcsa.xm1_1.nsg13_lv_pmos xcsa.xm1_2.nsg13_lv_pmos xcsa.xm1_3.nsg13_lv_pmos xcsa.xm1_4.nsg13_lv_pmos xcsa.xm1_5.nsg13_lv_pmos xcsa.xm1_6.nsg13_lv_pmos xcsa.xm1_7.nsg13_lv_pmos xcsa.xm1_8.nsg13_lv_pmos xcsa.xm1_9.nsg13_lv_pmos xcsa.xm1_10.nsg13_lv_pmos xcsa.xm1_11.nsg13_lv_pmos xcsa.xm1_12.nsg13_lv_pmos xcsa.xm1_13.nsg13_lv_pmos xcsa.xm1_14.nsg13_lv_pmos xcsa.xm1_15.nsg13_lv_pmos xcsa.xm1_16.nsg13_lv_pmos xcsa.xm1_17.nsg13_lv_pmos xcsa.xm1_18.nsg13_lv_pmos xcsa.xm1_19.nsg13_lv_pmos )
+set devices = ( $devices xcsa.xm2.nsg13_lv_pmos xcsa.xm4.nsg13_lv_pmos xcsa.xm4c.nsg13_lv_pmos xcsa.xmfol.nsg13_lv_pmos xcsa.xmfols.nsg13_lv_pmos )
+set devices = ( $devices xcsa.xmb1t.nsg13_lv_pmos xcsa.xmb1a.nsg13_lv_pmos xcsa.xmb1b.nsg13_lv_pmos xcsa.xmb2t.nsg13_lv_pmos xcsa.xmb2a.nsg13_lv_pmos xcsa.xmb2b.nsg13_lv_pmos )
+set devices = ( $devices xcsa.xm6_1.nsg13_lv_nmos xcsa.xm6_2.nsg13_lv_nmos xcsa.xm6_3.nsg13_lv_nmos xcsa.xm6_4.nsg13_lv_nmos xcsa.xm6_5.nsg13_lv_nmos xcsa.xm6_6.nsg13_lv_nmos xcsa.xm6_7.nsg13_lv_nmos xcsa.xm6_8.nsg13_lv_nmos xcsa.xm5.nsg13_lv_nmos xcsa.xm3.nsg13_lv_nmos xcsa.xmb1o.nsg13_lv_nmos xcsa.xmb2fa.nsg13_lv_nmos )
+set devices = ( $devices xcsa.xmb2fb.nsg13_lv_nmos xcsa.xmb2sa.nsg13_lv_nmos xcsa.xmb2sb.nsg13_lv_nmos xcsa.xmb2o.nsg13_lv_nmos )
+set devices = ( $devices xfeedback.xmf.nsg13_lv_nmos xfeedback.xmpz1.nsg13_lv_nmos xfeedback.xmpz2.nsg13_lv_nmos xfeedback.xmpz3.nsg13_lv_nmos xfeedback.xmpz4.nsg13_lv_nmos xfeedback.xmpz5.nsg13_lv_nmos )
+set devices = ( $devices xfeedback.xmpz6.nsg13_lv_nmos xfeedback.xmpz7.nsg13_lv_nmos xfeedback.xmpz8.nsg13_lv_nmos xfeedback.xmpz9.nsg13_lv_nmos xfeedback.xmpz10.nsg13_lv_nmos )
+let satmin = 10
+set satdevice = none
+foreach device $devices
+  let margin = @n.{$device}[vds] - @n.{$device}[vdss]
+  if margin < satmin
+    let satmin = margin
+    set satdevice = $device
+  end
+end
+let sat_margin_mv = satmin*1e3
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "smallest saturation margin in $satdevice"
+
+
+* M1's current and the room left to the NMOS cascode when out sits 150 mV below rest
+let m1_ma = (@n.xcsa.xm1_1.nsg13_lv_pmos[ids] + @n.xcsa.xm1_2.nsg13_lv_pmos[ids] + @n.xcsa.xm1_3.nsg13_lv_pmos[ids] + @n.xcsa.xm1_4.nsg13_lv_pmos[ids] + @n.xcsa.xm1_5.nsg13_lv_pmos[ids] + @n.xcsa.xm1_6.nsg13_lv_pmos[ids] + @n.xcsa.xm1_7.nsg13_lv_pmos[ids] + @n.xcsa.xm1_8.nsg13_lv_pmos[ids] + @n.xcsa.xm1_9.nsg13_lv_pmos[ids] + @n.xcsa.xm1_10.nsg13_lv_pmos[ids] + @n.xcsa.xm1_11.nsg13_lv_pmos[ids] + @n.xcsa.xm1_12.nsg13_lv_pmos[ids] + @n.xcsa.xm1_13.nsg13_lv_pmos[ids] + @n.xcsa.xm1_14.nsg13_lv_pmos[ids] + @n.xcsa.xm1_15.nsg13_lv_pmos[ids] + @n.xcsa.xm1_16.nsg13_lv_pmos[ids] + @n.xcsa.xm1_17.nsg13_lv_pmos[ids] + @n.xcsa.xm1_18.nsg13_lv_pmos[ids] + @n.xcsa.xm1_19.nsg13_lv_pmos[ids])*1e3
+let m3_room_mv = (v(out) - 0.15 - v(xcsa.fold) - @n.xcsa.xm3.nsg13_lv_nmos[vdss])*1e3
+echo "m1_ma = $&m1_ma"
+echo "m3_room_mv = $&m3_room_mv"
+.endc
+.end
