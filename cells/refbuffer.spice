@@ -50,8 +50,8 @@ xsink7 out nbias vss vss sg13_lv_nmos w=2u l=1u
 xsink8 out nbias vss vss sg13_lv_nmos w=2u l=1u
 
 * Compensate the follower
-* about 2.1 kOhm and 1.8 pF for 64 degrees at the ss and cold and the ff and cold corners
-xzero first zero vss rppd w=1u l=7.7u b=0
-xmiller zero out cap_cmim w=35u l=35u
+* about 1.4 kOhm and 2.2 pF, because 2.1 kOhm with wcs rppd at ff and cold left 45 degrees
+xzero first zero vss rppd w=1u l=5u b=0
+xmiller zero out cap_cmim w=38u l=38u
 
 .ends refbuffer

@@ -139,7 +139,7 @@ Shaper noise from the mirror loads
   The op-amp's PMOS loads gave more noise than the input pair (integrator1 at ff_hot: load 81 e-, pair 58 e-), because the kit's PMOS has a thermal noise factor near 1.4 in moderate inversion. The level-shifted mirror cannot give the loads more overdrive at ff and hot, where it has only about 0.27 V, so the noise was cut at the pair instead: W/L 250 gives 1.4 times the gm of W/L 62 at the same current and half the gate capacitance on the summing node. integrator1 gives 97 e- at ff_hot, of which Rf1 gives 72 e-. A 714 µm² pair was tried for the offset spread (0.37 mV σ) and dropped, because its gate capacitance on integrator1's summing node raised the amplifier's noise gain and the channel's ENC by 12 e- at ff_hot.
 
 Buffered vref moving 2.7 mV during 15 fC
-  Read on ``vrefbuf`` rather than on the bias cell's vref, the disturbance of a 15 fC pulse was 2.9 mV at tt with the former buffer and 2.7 to 3.3 mV (tt, ff_hot) with a level-shifted one of about 100 µA (``recovery``). integrator2's reference input draws about 8 µA more during the pulse, and that follower had 87 Ω at low frequency and 280 Ω at 5.6 MHz (an ac current into ``vrefbuf`` at tt). The vref buffer is now its own cell (``refbuffer``, 60 µA tail and 80 µA output stage), and the divider resistors of integrator2 are 7.5 kΩ units instead of 5 kΩ. The disturbance is 0.43 to 0.79 mV over the five corners. With the NMOS-input CSA it reached 1.10 mV at ff_hot (``recovery`` on the schematic before the change), because the larger swing of v1 drew more signal current through the reference input. The divider units are now 10 kΩ, with integrator2's capacitors scaled by 0.75 to keep its time constants, and the disturbance is 0.37 to 0.74 mV over the five corners (``recovery``). ENC moved by less than 1 e- at tt and ff_hot. A vref buffer output stage at 120 µA was tried first and dropped: with its driver's width kept it gave 0.81 mV at ff_hot but a buffer loop margin of 59.4° at ss_cold, and with a wider driver 0.80 mV and 56.7°.
+  Read on ``vrefbuf`` rather than on the bias cell's vref, the disturbance of a 15 fC pulse was 2.9 mV at tt with the former buffer and 2.7 to 3.3 mV (tt, ff_hot) with a level-shifted one of about 100 µA (``recovery``). integrator2's reference input draws about 8 µA more during the pulse, and that follower had 87 Ω at low frequency and 280 Ω at 5.6 MHz (an ac current into ``vrefbuf`` at tt). The vref buffer is now its own cell (``refbuffer``, 60 µA tail and 80 µA output stage), and the divider resistors of integrator2 are 7.5 kΩ units instead of 5 kΩ. The disturbance is 0.43 to 0.79 mV over the five corners. With the NMOS-input CSA it reached 1.10 mV at ff_hot (``recovery`` on the schematic before the change), because the larger swing of v1 drew more signal current through the reference input. The divider units are now 10 kΩ, with integrator2's capacitors scaled by 0.75 to keep its time constants, and the disturbance is 0.37 to 0.74 mV over the five corners (``recovery``), 0.40 to 0.78 mV after the compensation change below. ENC moved by less than 1 e- at tt and ff_hot. A vref buffer output stage at 120 µA was tried first and dropped: with its driver's width kept it gave 0.81 mV at ff_hot but a buffer loop margin of 59.4° at ss_cold, and with a wider driver 0.80 mV and 56.7°.
 
 vbl buffer output stage at ss and hot
   The vbl buffer's output sits at vbl, 0.24 V, where a copy of the bias diode keeps only 21 mV above its saturation voltage at ss, 1.14 V, 85 °C (``shaper_dc``). The output stage now sinks its current through a 6 kΩ rppd, which has no saturation voltage, and the buffer's loop margin rose to 82° or more.
@@ -165,15 +165,22 @@ Attempt 2, more current and drain voltage in M1
   M1 had only 0.14 V of drain-source voltage at ff_hot, below its 0.15 V saturation voltage, so gm/gds was about 12. Lengthening the ``vcascp`` replica resistor gave M1 0.24 V and brought ff_hot to 949 e- (804 e- at tt). M1 at 1.5 mA (the budget's 4420 µm, the sink at 1.75 mA, M1's replica rescaled) then reached 909 e- at ff_hot and 769 e- at tt. It was not kept, because it broke two rows at tt: σ(vref − in) rose to 0.73 mV against 0.6 mV, since M1's current is the sink's minus the load's and both mirror errors reach it, and one baseline sample no longer converged. ss, −20 °C kept only 1 mV of room at the NMOS cascode, and ff_cold's peaking time fell to 72.4 ns. Doubling the cascode booster's current gained only 4 e-. The resistors, integrators and feedback current alone add up to about 614 e- at ff_hot, so more CSA current alone cannot reach 880 e- within the 4 mW limit.
 
 Attempt 3, an AC-coupled NMOS input and a buffered CSA output
-  The CSA now adds the gm of an NMOS input to M1's. Eight 100/0.3 µm devices sit at M1's drain and take 0.85 mA of its 1.5 mA, with their gates driven from ``in`` through a 10 pF cap_cmim and biased from ``vco`` through a 3.6 MΩ rppd. At L = 0.3 µm they give about three times M1's gm per unit of gate capacitance, so the series noise falls without a larger CT or more current in the fold sink, which carries only the difference of the two (0.8 mA). A PMOS follower drives the differentiator, so Rd and Cpz no longer load the cascode output inside the CSA loop (case D2). M1's drain-source voltage is taken from a replica of M1 over a replica of its cascode, so it follows M1's own saturation voltage (case D3). Measured with ``noise`` on the schematic, with the divider and Rf1 changes below:
+  The CSA now adds the gm of an NMOS input to M1's. Eight 100/0.3 µm devices sit at M1's drain and take 0.85 mA of its 1.5 mA, with their gates driven from ``in`` through a 10 pF cap_cmim and biased from ``vco`` through a gate resistor (first 3.6 MΩ of rppd, now 2.7 MΩ of rhigh, see the layout entries). At L = 0.3 µm they give about three times M1's gm per unit of gate capacitance, so the series noise falls without a larger CT or more current in the fold sink, which carries only the difference of the two (0.8 mA). A PMOS follower drives the differentiator, so Rd and Cpz no longer load the cascode output inside the CSA loop (case D2). M1's drain-source voltage is taken from a replica of M1 over a replica of its cascode, so it follows M1's own saturation voltage (case D3). Measured with ``noise`` on the schematic, with the divider and Rf1 changes below:
 
-  ========  =====  ======  ======  =======  =======
-  Corner    tt     ff_hot  ss_hot  ff_cold  ss_cold
-  ========  =====  ======  ======  =======  =======
-  ENC (e-)  699.1  818.5   737.7   674.2    603.0
-  ========  =====  ======  ======  =======  =======
+  ===========================  =====  ======  ======  =======  =======
+  ENC (e-)                     tt     ff_hot  ss_hot  ff_cold  ss_cold
+  ===========================  =====  ======  ======  =======  =======
+  Schematic, gate rppd lumped  699.1  818.5   737.7   674.2    603.0
+  Schematic, final             704.7  831.2   741.7   679.6    603.8
+  Extracted, final             702.2  829.6   742.2   678.7    603.1
+  ===========================  =====  ======  ======  =======  =======
+
+  The final netlists have the gate resistor as eleven rhigh segments of 2.7 MΩ in all and the larger booster capacitor (see the layout entries below). Every corner meets 900 e- with at least 70 e- to spare, and typical misses the stretch row of 700 e- by 2.2 e- extracted.
 
   At ff_hot the largest contributors are the strip resistor (440 e-), M1 (402 e-), the interconnect and cable resistors (263 and 242 e-) and the NMOS input (216 e-). M1 and the NMOS input together give 456 e- against 641 e- from M1 alone in attempt 1, and everything but the detector and the input devices about 380 e- against 500 e-. The 3.6 MΩ bias resistor was chosen for the start-up: at 5.4 MΩ the NMOS gate settled in 388 µs at tt, beyond the start-up row.
+
+vref buffer margin at the crossing corners
+  At ff, 1.26 V, −20 °C with wcs passives (``make crossings``), the vref buffer's loop had 45.2° of phase margin (``loop_int``), against 61.8° at ff_cold with typical passives. The margin there hangs on the zero resistor, which is rppd and larger at wcs: a 1.4 kΩ zero alone gave 75.3° at that crossing, but only 62.3° at ff_cold. The zero resistor went from about 2.1 to 1.4 kΩ and the Miller capacitor from 1.8 to 2.2 pF. The loop now has 67.4° or more at the five corners and 66.3° or more at the crossings, and the disturbance of a 15 fC pulse rose from 0.74 to 0.78 mV at ff_hot. A 2.7 pF Miller capacitor gave more margin but 1.05 mV at ss, 1.14 V, 85 °C with bcs passives.
 
 Slow tail after 15 fC at ff and hot
   Before the ``refbuffer`` cell, ``out`` stayed 5.3 mV above its baseline 0.4 µs after a 15 fC pulse at ff_hot and 2.5 mV after 0.9 µs, about 1 % of the peak (``recovery`` with ``out`` and ``vrefout`` printed at fixed times). The tail was not a pole-zero error. The vref buffer, with its pair in triode (case D6), let ``vrefbuf`` move by 11.6 mV during the pulse, and the 100 kHz filter that feeds integrator1's reference integrated that move: ``vrefout`` stood 2.5 mV high at 0.3 µs and 1.6 mV at 0.5 µs, and integrator1 passed it to ``out``. With the level-shifted ``refbuffer`` and the 10 kΩ divider, ``vrefout`` stands 65 µV high at 0.3 µs and 56 µV at 0.5 µs, and ``out`` is within 0.15 mV (0.02 % of the peak) of its baseline from 1 µs on (ff_hot). ``recovery`` prints ``tail_pct``, the largest excursion from 0.5 to 1 µs in percent of the peak: 0.21 to 1.02 % over the corners, which is the shaper's own undershoot and ends near 1 µs. 30 mismatch samples return to the 1 % band within 0.24 to 0.38 µs at tt (row ``recovery_mismatch``).
@@ -189,16 +196,16 @@ Layout of the CSA core and its feedback
 
 ``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. Each script holds a table of its devices and places them in rows.
 
-In ``feedback``, Mf and the ten Mpz copies (2/5 µm) stand in one row, five copies on each side of Mf, with a shorted dummy at each end, and Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %), so the schematic keeps one XCc. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %. The gate resistor is eleven rhigh segments of 110.7 µm in series (XRg1 to XRg11, about 3.6 MΩ), which LVS matches one by one against the schematic's. They stand in one guard ring to the right of the PMOS well, under the top of the coupling capacitor, and a 26 µm Metal4 riser beside the ring takes the ``gco`` end to the ``gco`` bus. Each joint carries a label with its schematic net name (``rg1`` to ``rg10``), so the merged netlist names every segment after its schematic device.
+In ``feedback``, Mf and the ten Mpz copies (2/5 µm) stand in one row, five copies on each side of Mf, with a shorted dummy at each end, and Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %), so the schematic keeps one XCc. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %. The gate resistor is eleven rhigh segments of 83 µm in series (XRg1 to XRg11, about 2.7 MΩ), which LVS matches one by one against the schematic's. They stand in one guard ring to the right of the PMOS well, under the top of the coupling capacitor, and a 26 µm Metal4 riser beside the ring takes the ``gco`` end to the ``gco`` bus. Each joint carries a label with its schematic net name (``rg1`` to ``rg10``), so the merged netlist names every segment after its schematic device.
 
 ``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (66 devices and 17 ports in ``csa``, 12 devices and 5 ports in ``feedback``), and ``pm_csa`` is 77.8° or more at every corner on the extracted netlists.
 
 ====================================  =============  ==============
 Figure (``signoff run``, extraction)  ``csa``        ``feedback``
 ====================================  =============  ==============
-Size                                  161 × 272 µm   45.6 × 10.9 µm
-Area (``area_um2``)                   43795 µm²      497 µm²
-Wiring capacitance (``wiring_fF``)    4784 fF        32.4 fF
+Size                                  161 × 271 µm   45.6 × 10.9 µm
+Area (``area_um2``)                   43760 µm²      497 µm²
+Wiring capacitance (``wiring_fF``)    4750 fF        32.4 fF
 ====================================  =============  ==============
 
 The input net is wired short because its capacitance adds to the detector's in the noise. M1's gate straps are joined by two 1 µm risers, and one of them runs on up to the capacitor's top plates, which face away from the substrate. Magic's netlist (``make extract``) gives ``in`` 313 fF of wiring capacitance in ``csa``: 168 fF to ``vdd`` and 20 fF to ``vss``, so 188 fF to AC ground, with 91 fF to ``d1`` and 34 fF to ``gco``. A third riser over M1 added 14 fF.
@@ -275,4 +282,19 @@ Operating points lost without the wire loads
 Gate resistor noise from its line capacitance
   With the gate resistor drawn as 62 rppd segments of 113 µm, the extracted channel gave an ENC of 732.3 e- at tt and 855.8 e- at ff_hot (``noise``), against 699.1 and 818.5 e- on the schematic. All of the difference came from the segments, which gave 271 e- at tt against 141 e- for the lumped resistor, summed from the noise bench's device spectra. The 7 mm of rppd has about 0.67 pF of substrate capacitance, which makes the resistor a distributed RC line. In the shaper's band the segments nearest ``gco`` act as a much smaller resistor, whose current noise is larger. A schematic with the same 62 segments gave 734.1 e- at tt. Raising Cc to 20 pF with 1.8 MΩ gave 710 e- at tt, but start-up then took 354 µs at tt against the 300 µs row.
 
-  rhigh has 5.2 times the resistance of rppd per length for the same capacitance, so the line is now eleven rhigh segments of 110.7 µm (1218 µm) in the schematic and in the layout. The schematic gives 701.8 e- at tt and 827.7 e- at ff_hot, and starts up in 222.8 µs at tt. The extracted channel gives 701.0 e- at tt and 826.6 e- at ff_hot, of which the eleven segments contribute 171 e- at tt and 213 e- at ff_hot. It starts up in 130.7 µs at tt (``startup``). After 50 µs its ``gco`` follows the schematic's within 0.7 mV. The two start-up figures differ because ``out`` undershoots its settled level from about 140 µs on, by at most 2.45 mV on the schematic and 1.55 mV on the extracted netlist. The schematic's last crossing of the 2 mV band therefore comes on the way back, and the extracted one on the way down.
+  rhigh has 5.2 times the resistance of rppd per length for the same capacitance, so the line became eleven rhigh segments of 110.7 µm (1218 µm) in the schematic and in the layout, later shortened to 83 µm (below). The schematic gives 701.8 e- at tt and 827.7 e- at ff_hot, and starts up in 222.8 µs at tt. The extracted channel gives 701.0 e- at tt and 826.6 e- at ff_hot, of which the eleven segments contribute 171 e- at tt and 213 e- at ff_hot. It starts up in 130.7 µs at tt (``startup``). After 50 µs its ``gco`` follows the schematic's within 0.7 mV. The two start-up figures differ because ``out`` undershoots its settled level from about 140 µs on, by at most 2.45 mV on the schematic and 1.55 mV on the extracted netlist. The schematic's last crossing of the 2 mV band therefore comes on the way back, and the extracted one on the way down.
+
+Start-up at ss and cold with the rhigh gate resistor
+  With 3.6 MΩ of rhigh, the extracted channel started up in 345.5 µs at ss_cold against at most 300 µs (``startup``). rhigh rises by about 11 % at −20 °C, and the NMOS gate and ``in`` settle together after power-up with a time constant near 100 µs, twice R·Cc, because ``in`` moves with the gate through the coupling capacitor (``gco``, ``vco`` and ``in`` printed at fixed times). The segments are now 83 µm long (2.7 MΩ). Start-up takes 159 to 265 µs over the corners on the extracted netlist, and ENC rises by 2.9 e- at tt and 3.5 e- at ff_hot on the schematic.
+
+Booster B2 margin with the extracted wiring
+  On the first extraction of the redrawn CSA, B2's loop kept 60.9° at ff_cold against its row of 60° (``loop_csa``), 2° below the schematic. Its compensation capacitor went from about 0.35 to 0.48 pF, which gives 65.5° or more at every corner extracted, while the CSA loop gain at 5 MHz moved by less than 0.1 dB.
+
+Device probes on the extracted netlist
+  ``csa_dc`` read M1's current and every saturation margin through ``@n.xcsa.DEVICE.nsg13_lv_pmos`` probes. On the extracted CSA it failed at every corner, because ``signoff`` rewrites these probes to ``xcsa.DEVICE_nsg13_lv_pmos`` there, as its help says (devices are renumbered in extracted netlists), and the error voided the whole run with ``vref_offset`` in it. The probes moved to their own bench, ``csa_op``, which the sign-off cannot run on the extracted netlist. ``csa_saturation`` and ``cascode_room`` stand in the pending list with their schematic figures, which the extraction does not move, because it adds wiring capacitance only.
+
+Arrays in the merged netlist
+  ``bodrin.merge`` first wrote M1's 399 fingers as one device of m = 399, so a testbench could not find ``xm1_1`` to ``xm1_19``, and a mismatch run drew one offset for the whole array where the schematic draws 19. A merged device whose schematic partners are several repeated instances of equal size is now written as those instances, each with its share of the fingers.
+
+Baseline spread on the extracted netlist
+  ``baseline`` with 30 samples gave σ = 4.52 mV at tt on the extracted CSA and feedback against 3.39 mV on the schematic. The two runs draw different random values for each device, because the netlists hold other devices in another order, so their samples are not paired, and the σ of 30 samples is itself uncertain by about 13 %. The difference has not been traced further. Both are within 8 mV.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit existed, by reading and hand calculation from three sides: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added case C1. Each finding below was fixed in the plan or in the circuit, and each is covered by a bench that runs in ``signoff run``. The results are from the schematic netlists at the five corners of ``signoff/bodrin.toml``, simulated with ``signoff sim``.
+The channel plan was reviewed before any circuit existed, by reading and hand calculation from three sides: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added case C1. Each finding below was fixed in the plan or in the circuit and is covered by a bench that runs in ``signoff run``, except D9 and D10, which concern the build and the benches, and D11 and D12, which are recorded outside the sign-off and not repaired yet. A third reading, of the landed channel in simulation, added cases D1 to D12. The results are from ``signoff sim signoff/bodrin.toml BENCH --corner CORNER`` at the five corners, with ``csa`` and ``feedback`` extracted from their layouts (``make layout extract``) and every other block on its schematic. Where a figure comes from the schematic alone, it says so. ``loop_int`` and ``recovery`` were run on the final netlists. ``noise``, ``startup`` and ``csa_dc`` were run before the last change, a new compensation of the vref buffer (design notes), and the other benches also before the NMOS input's gate resistor was shortened from 3.6 to 2.7 MΩ, a change that moves the signal only below 10 kHz. They were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The channel plan was reviewed before any circuit existed, by reading and hand ca
      - The gain chain used 0.54 for the CR-RC² peak over its step, where the true factor is 2/e² = 0.271, and it left out the CSA's closed-loop output resistance in series with Rd. With A1 near 2.7, G2 must be near 5.5, so two op-amp offsets of 1 mV σ would give 7.8 mV of baseline σ.
      - Blocks the gain and function rows
      - A1·G2 ≈ 14 with Ro counted, G2 = 5.5 from matched rppd units, op-amp inputs sized for σ(Vos) ≤ 0.5 mV.
-     - ``pulse`` at every corner: 31.3 to 38.4 mV/fC. ``opamp_ac`` with 30 samples: σ(Vos) = 0.43 mV. ``baseline`` with 30 samples: 5.35 mV.
+     - ``pulse`` at every corner: 30.6 to 39.2 mV/fC. ``opamp_ac`` with 30 samples: σ(Vos) = 0.35 mV. ``baseline`` with 30 samples: 4.52 mV.
    * - R2
      - With the baseline tracking vref, 15 fC at ff, 1.26 V, 85 °C took the output to 1.15 to 1.19 V, above vdd − 0.15 V.
      - Breaks the swing bound, risks INL at ff
      - integrator2 is a difference amplifier, ``out`` = vbl + G2·(v1 − vref), with a ground-referenced vbl.
-     - ``linearity`` at ff_hot: 0.64 %, 15 fC peak at 0.89 V. The crossing ff, 1.14 V, 85 °C is listed below.
+     - ``linearity``: 0.85 to 1.19 % over the corners. The crossing ff, 1.14 V, 85 °C is listed below.
    * - R3
      - The delay that does not scale with R and C is 23 to 25 ns, and the rppd and cap_cmim corners move τ by ×0.81 to ×1.21, which alone fills the ±20 % window.
      - Blocks the peaking time at ss_hot
      - τ centred between ss_hot and ff_cold on the simulated delays. The shaper op-amps were made faster (about 300 MHz), which cut their delay from 28 to 11 ns at tt.
-     - ``pulse`` at every corner: 74.0 ns (ff_cold) to 106.3 ns (ss_hot).
+     - ``pulse`` at every corner: 73.9 ns (ff_cold) to 106.4 ns (ss_hot).
    * - R4
      - M1 at 0.8 mA with 0.1 mA in the NMOS cascode gave a fold gain of 7 or more, so M1's Cgd added 5 to 8 pF to CT and ENC at 85 °C reached 860 to 930 e-.
      - Blocks ENC at 85 °C, spoils pole-zero cancellation
      - A PMOS cascode on M1 at its full current, and ``make budget`` counts Cgd·(1 + fold gain) in CT.
-     - ``make budget``: CT = 26.4 pF. ``csa_dc`` at tt: CT = 25.5 pF simulated. ``noise``: 860 e- at ss_hot, 976 e- at ff_hot (not met, see the pending list).
+     - ``csa_dc``: CT = 29.0 to 29.8 pF with the NMOS input. ``noise``: 603 to 830 e- over the corners (see D1).
    * - R5
      - The fold sink at ss and cold adds 190 to 250 e-, and a sink gate fed from the 10 µA diode through a 90:1 mirror multiplies the reference noise by 90.
      - Erodes ENC margin
      - Sink degenerated with rppd, CSA current-source and cascode gates filtered below 10 kHz.
-     - ``noise`` prints its five largest contributors. At tt: M1 541 e-, strip 362 e-, interconnect 216 e-, cable 199 e-, sink degeneration 181 e-.
+     - ``noise`` prints its five largest contributors. At tt: strip 372 e-, M1 340 e-, interconnect 223 e-, cable 205 e-, NMOS input 169 e-.
    * - R6
      - The CR-RC² weights 0.85 and 0.64 hold for the filter's own peaking time, not for the 90 ns measured with the CSA pole and the pulse.
      - Erodes ENC margin
@@ -46,22 +46,82 @@ The channel plan was reviewed before any circuit existed, by reading and hand ca
      - From 0 V the input charges through Mf reversed and the 1.5 MΩ resistor for 70 to 105 µs, so a short transient reads a railed baseline, and 30 long samples would take hours.
      - Wrong baseline figure, CI time
      - ``baseline`` and ``power`` start at the operating point and print their drift. Power-up has its own bench.
-     - ``baseline`` and ``power``: drift below 1 µV and 1 µW at every corner. ``startup``: 202 to 280 µs.
+     - ``baseline`` and ``power``: drift below 3 µV and 1 µW at every corner. ``startup``: 159 to 265 µs.
    * - R8
      - vref error moves the bias-resistor current, which reaches ``out`` about 3.3 times amplified, and Mf to Mpz mismatch reaches it through N·If·Rf1·G2.
      - Erodes the baseline budget
      - M1's replica draws its current from fingers of the fold sink itself, and Mf and each Mpz copy have W·L = 10 µm².
-     - ``csa_dc`` with 30 samples: σ(vref − in) = 0.42 mV. ``baseline``: 5.35 mV.
+     - ``csa_dc`` with 30 samples: σ(vref − in) = 0.41 mV. ``baseline``: 4.52 mV.
    * - C1
      - integrator2 loaded vref and vbl, which the bias block makes as high-impedance nodes. The baseline would follow vref, and a 15 fC pulse would drive about 8 µA into the vref replica and move integrator1's reference by about 8 mV.
      - Breaks the baseline rule of R2, adds an uncovered loop
      - integrator2 drives its vref and vbl connections from unity-gain buffers. The buffered vref also feeds integrator1, so that buffer's offset cancels in ``out``, through a 320 kHz filter that keeps the signal current off integrator1's input.
-     - ``recovery``: vref moves by at most 0.04 mV during 15 fC, against the project's own limit of 1 mV. ``loop_int`` shows both buffer loops at 74° or more.
+     - ``recovery``: the buffered vref moves by 0.40 to 0.78 mV during 15 fC, against the project's own limit of 1 mV. ``loop_int`` shows both buffer loops at 67.4° or more.
+   * - D1
+     - ENC was 976 e- at ff_hot on the landed schematic. The fold sink, degenerated by only 64 mV, had a noise conductance near gm1, and the shaper, bias and feedback added about 300 e- more.
+     - Blocks the ENC row
+     - Attempt 3 (design notes): an AC-coupled NMOS input beside M1 adds gm without raising the sink current, and the CSA output is buffered from the differentiator. The NMOS gate resistor is eleven rhigh segments, because 7 mm of rppd acted as a distributed line and added 130 e- at tt.
+     - ``noise``: 702.2 e- at tt, 829.6 e- at ff_hot, 742.2, 678.7 and 603.1 e- at ss_hot, ff_cold and ss_cold. The schematic gives 701.7 e- at tt and 827.4 e- at ff_hot. The stretch row of 700 e- at tt is missed by 2.2 e-.
+   * - D2
+     - The CSA loop gain at 5 MHz was 7.3 dB at tt and 4.2 dB at ff_hot, because the differentiator's Rd loaded the cascode output, so the charge on Cf at the peak depended on gm1 and on the strip capacitance.
+     - Moves gain and peaking time at the crossings
+     - A PMOS follower drives Cpz and Rd, and the own row ``csa_loop_gain_5mhz`` holds 16 dB or more.
+     - ``loop_csa``: 16.7 dB (ff_hot) to 19.7 dB (ss_cold), phase margin 78.5 to 81.8°.
+   * - D3
+     - M1 had 141 mV of drain-source voltage at ff_hot against a saturation voltage of 152 mV, from a fixed 0.18 V replica.
+     - Erodes ENC and open-loop gain
+     - M1's cascode gate comes from a replica of M1 over a replica of M2, so M1's drain sits about 40 mV below its gate and its room follows its own gate-source voltage.
+     - ``csa_op`` (schematic, see the pending list): the smallest margin of the signal path is 24.2 mV (XMf at ss_hot), and M1 is not the smallest at any corner.
+   * - D4
+     - At ss_cold the NMOS cascode had 3.9 mV of room for a 15 fC step.
+     - Breaks the output swing at ss and cold
+     - The fold sink is wider and degenerated by 40 mV, and ``cascode_room`` holds 30 mV or more.
+     - ``csa_op`` (schematic): 30.6 mV at ss_hot to 187.9 mV at ff_cold. The margin at ss_hot is 0.6 mV.
+   * - D5
+     - After 15 fC, ``out`` stayed near 0.96 % of its peak from 0.5 to 1 µs at ff_hot.
+     - Erodes the recovery row
+     - The cause was the reference path, not the pole-zero cancellation: the former vref buffer moved 11.6 mV and integrator1's filtered reference integrated it (design notes). The ``refbuffer`` cell and 10 kΩ divider units remove it. ``recovery`` prints ``tail_pct``, and ``recovery_mismatch`` holds 30 samples at tt.
+     - ``recovery``: 0.26 to 0.39 µs over the corners. ``tail_pct`` 0.21 to 0.97 %, which is the shaper's own undershoot, with 0.02 % of the peak left after 1 µs. 30 samples at tt: 0.24 to 0.39 µs.
+   * - D6
+     - vref was 1.01 V at ff_hot, above the op-amps' input range, and the benches took other levels than the channel's.
+     - Loses phase margin and the vref buffer at ff and hot
+     - The op-amps and the vref buffer have level-shifted mirrors, every bench takes vref from the bias cell, and the disturbance is read on the buffered node. ``shaper_saturation`` holds 20 mV or more.
+     - ``shaper_dc``: 28.1 mV (ff_hot) to 111 mV. ``loop_int`` at the channel's vref: integrator2 72.9° or more.
+   * - D7
+     - With the CSA loop closed, booster B1 had 58.6° at ff_hot and B2 61.4 to 66.7°, with no row.
+     - Ringing in the CSA at ff and hot
+     - Own rows ``pm_booster1`` and ``pm_booster2`` of 60° or more. B2's capacitor is 0.48 pF, because the extracted wiring took B2 to 60.9° at ff_cold.
+     - ``loop_csa``: B1 63.9° (ff_cold) to 68.0°, B2 65.5° (ff_cold) to 69.7°.
+   * - D8
+     - At rest, M4, the Mpz copies, M1r, M2r and the reference cascode were out of saturation at ff_hot, and the vbl buffer's pair at ss_cold.
+     - Copies run several % off, gain spreads
+     - ``csa_op`` and ``bias_dc`` print the smallest Vds − Vdsat with its device, held by ``csa_saturation`` and ``bias_saturation`` at 20 mV or more.
+     - ``csa_op`` (schematic): 24.2 mV or more. ``bias_dc``: 24.8 mV (XMncascp at ss_cold) or more.
+   * - D9
+     - ``make check`` failed on a fresh clone, because only the CI script made a Python environment.
+     - CI only
+     - The Makefile makes ``build/venv`` from ``requirements.txt``, and the CI script calls ``make check``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - D10
+     - The channel benches repeated their set-up, and ``loop_csa`` wrote the detector inline, which returned the leakage to the strip.
+     - Maintenance, one wrong bench
+     - ``benches/channel_bench.spice`` holds the shared set-up, and ``loop_csa`` uses ``benches/detector.spice``.
+     - Every channel bench includes it. ``loop_csa`` converges at every corner.
+   * - D11
+     - The baseline follows the detector leakage, because the Mpz copies' current flows through Rd and Rf1.
+     - Recorded, not gated
+     - To be repaired later. ``make records`` runs ``leakage`` at tt and ff_hot.
+     - ``leakage`` (``make records``): baseline 255.6, 273.0 and 427.4 mV at 0, 5 and 50 nA at tt (3.4 mV per nA), 278.1, 293.7 and 434.0 mV at ff_hot. The gain rises with the leakage, 32.9, 34.3 and 39.2 mV/fC at tt, because Mf's resistance falls, and INL stays within 1.8 %.
+   * - D12
+     - Supply noise becomes charge, because the loop holds M1's gate-source voltage while the strip returns to ground.
+     - Recorded, not gated
+     - To be repaired later. ``make records`` runs ``supply`` at tt and ff_hot.
+     - ``supply`` (``make records``): a 0.1 mV supply step moves ``out`` by 40.5 mV at tt (405 mV per mV, 12.3 fC per mV) and 42.4 mV at ff_hot (11.8 fC per mV). White supply noise from 1 kHz to 1 GHz gives 2.77·10⁵ e- per µV/√Hz at tt and 2.89·10⁵ at ff_hot.
 
 Runs outside the sign-off
 -------------------------
 
-The channel benches ran once at the crossing corners of ``benches/crossings.toml`` (``make crossings``). The table gives the figures that decide the rows. Every figure not shown is within its limit, and the failures are listed in ``signoff/pending``.
+The channel benches ran once at the crossing corners of ``benches/crossings.toml`` (``make crossings``), on the extracted CSA and feedback. The table gives the figures that decide the rows. ``loop_int`` and ``recovery`` were run after the vref buffer's compensation change, the others before it. Every figure not shown is within its limit, and the misses are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -71,36 +131,42 @@ The channel benches ran once at the crossing corners of ``benches/crossings.toml
      - Peaking (ns)
      - ENC (e-)
      - INL (%)
+     - CSA loop gain at 5 MHz (dB)
      - Weakest loop (°)
    * - ff, 1.14 V, 85 °C, bcs
-     - 30.7
-     - 88.0
-     - **978**
-     - 1.21
-     - 60.5 (integrator2)
+     - 37.3
+     - 82.2
+     - 837.7
+     - 0.92
+     - **15.9**
+     - 66.7 (vref buffer)
    * - ss, 1.14 V, 85 °C, bcs
-     - 35.9
-     - 81.2
-     - **995**
-     - 0.59
-     - 61.1 (integrator2)
+     - 37.0
+     - 82.1
+     - 846.0
+     - 1.53
+     - **15.8**
+     - 66.3 (vref buffer)
    * - ss, 1.14 V, −20 °C, bcs
-     - 38.2
-     - 74.2
-     - 793
-     - 0.75
-     - 65.9 (integrator2)
+     - 38.9
+     - 74.9
+     - 689.0
+     - 1.16
+     - 18.1
+     - 66.4 (B2)
    * - ff, 1.26 V, −20 °C, wcs
-     - 32.9
-     - 97.9
-     - 697
-     - 0.28
-     - 67.4 (integrator1)
+     - 32.5
+     - 97.5
+     - 581.5
+     - 0.82
+     - 20.6
+     - 63.5 (B1)
    * - ff, 1.26 V, 85 °C, wcs
-     - **27.3**
-     - **112.3**
-     - 856
-     - 0.74
-     - 77.7 (integrator2)
+     - 31.0
+     - 105.3
+     - 728.0
+     - 0.77
+     - 18.2
+     - 64.4 (B1)
 
-At ff, 1.14 V, 85 °C (case R2 and C1) the 15 fC pulse peaks at 0.78 V, well below vdd − 0.15 V, and vref moves by 0.03 mV during it. ff with wcs passives at 85 °C is late and low because the CSA loop crosses over at only 15 MHz there while the wcs rppd and cap_cmim lengthen τ by ×1.21.
+The CSA loop gain at 5 MHz falls just below the own row of 16 dB at the two hot crossings with bcs passives, where the low supply and the short shaper time constants meet, while gain and peaking time stay well inside their rows there. The vref disturbance of a 15 fC pulse reaches 0.95 mV at ss, 1.14 V, 85 °C with bcs passives (limit 1 mV). Before the vref buffer's compensation was changed, that buffer's loop had only 45.2° at ff, −20 °C with wcs passives.

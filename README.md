@@ -14,34 +14,32 @@ The input transistor is sized analytically. The EKV transconductance interpolati
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors, the kit's rppd and cap_cmim, estimated wire loads), simulated by `signoff sim signoff/bodrin.toml BENCH --corner CORNER` at the five corners of the configuration (`make corners`; the baseline from `make mc`). The CSA is not drawn yet, so no figure is extracted.
+The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic. The tables come from `signoff sim signoff/bodrin.toml BENCH --corner CORNER` at the five corners of the configuration, extracted unless marked as schematic (the same with `--schematic`).
 
-| Row | Limit | tt | Worst corner | Status | Run |
+| ENC (`noise`), limit 900 e- | tt | ff_hot | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
-| Function, 4 fC pulse (`pulse`) | 70 to 210 mV | 139.0 mV | 125.3 mV at ss_hot | met | `make corners` |
-| ENC (`noise`) | ≤ 900 e- | 821 e- | 976 e- at ff_hot | **not met** | `make corners` |
-| ENC at typical, stretch (`noise`) | ≤ 700 e- | 821 e- | | not met, gates nothing | `make corners` |
-| Peaking time, 4 fC (`pulse`) | 72 to 108 ns | 88.4 ns | 106.3 ns at ss_hot, 74.0 ns at ff_cold | met | `make corners` |
-| Gain, 4 fC (`pulse`) | 29.75 to 40.25 mV/fC | 34.7 | 31.3 at ss_hot, 38.4 at ff_cold | met | `make corners` |
-| INL, 0.5 to 15 fC (`linearity`) | ≤ 2 % | 0.52 % | 0.76 % at ff_cold | met | `make corners` |
-| Baseline σ, 30 samples (`baseline`) | ≤ 8 mV | 5.35 mV | tt only | met | `make mc` |
-| Recovery after 15 fC (`recovery`) | ≤ 3 µs | 0.32 µs | 0.47 µs at ff_hot | met | `make corners` |
-| Supply power (`power`) | ≤ 4 mW | 3.12 mW | tt only | met | `make typ` |
-| CSA loop phase margin (`loop_csa`) | ≥ 60° | 117° | 111° at ss_cold | met | `make corners` |
-| integrator1 phase margin (`loop_int`) | ≥ 60° | 93° | 72° at ss_cold | met | `make corners` |
-| integrator2 phase margin (`loop_int`) | ≥ 60° | 73° | 60.8° at ff_hot | met | `make corners` |
-| Model against .noise (`model`) | ≤ 15 % | | | not built | none |
-| Start-up from a supply ramp (`startup`) | ≤ 300 µs | 239 µs | 280 µs at ss_hot | met | `make corners` |
-| vref disturbance by 15 fC (`recovery`) | ≤ 1 mV | 0.02 mV | 0.04 mV at ff_cold | met | `make corners` |
-| vref above in (`csa_dc`) | 5 to 15 mV | 9.4 mV | 8.05 mV at ff_cold, 11.0 mV at ss_hot | met | `make corners` |
-| σ of vref above in, 30 samples (`csa_dc`) | ≤ 0.6 mV | 0.52 mV | tt only | met | `make mc` |
-| CSA open-loop gain (`loop_csa`) | ≥ 80 dB | 88.4 dB | 83.1 dB at ss_hot | met | `make corners` |
-| σ of the op-amp offset, 30 samples (`opamp_ac`) | ≤ 0.5 mV | 0.43 mV | tt only | met | `make mc` |
-| Buffer loop phase margin (`loop_int`) | ≥ 60° | 83° | 74° at ff_hot | met | `make corners` |
+| Schematic | 704.7 | 831.2 | 741.7 | 679.6 | 603.8 |
+| Extracted | 702.2 | 829.6 | 742.2 | 678.7 | 603.1 |
 
-The rows from the start-up row down are the project's own, beside the specification's. Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+The stretch row of 700 e- at typical is missed by 2.2 e- on the extracted netlist and 4.7 e- on the schematic.
 
-At the crossing corners (`make crossings`), ENC reaches 978 e- at ff, 1.14 V, 85 °C and 995 e- at ss, 85 °C with bcs passives, and ff, 85 °C with wcs passives peaks at 112.3 ns with a gain of 27.3 mV/fC. Every other figure there is within its limit.
+| Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner | Status |
+|---|---|---|---|---|---|
+| Function, 4 fC pulse (`pulse`) | 70 to 210 mV | 137.3 mV | 122.4 mV at ss_hot | 123.2 mV at ss_hot | met |
+| Peaking time, 4 fC (`pulse`) | 72 to 108 ns | 88.8 ns | 73.9 ns at ff_cold, 106.4 ns at ss_hot | 73.4 ns, 105.8 ns | met |
+| Gain, 4 fC (`pulse`) | 29.75 to 40.25 mV/fC | 34.3 | 30.6 at ss_hot, 39.2 at ff_cold | 30.8, 39.7 | met |
+| CSA loop phase margin (`loop_csa`) | ≥ 60° | 80.0° | 78.5° at ss_hot | 85.0° at ss_hot | met |
+| INL, 0.5 to 15 fC (`linearity`) | ≤ 2 % | 1.16 % | 1.19 % at ss_hot | 1.13 % at ss_hot | met |
+| Baseline σ, 30 samples (`baseline`) | ≤ 8 mV | 4.52 mV | tt only | 3.39 mV | met |
+| Recovery after 15 fC (`recovery`) | ≤ 3 µs | 0.32 µs | 0.39 µs at ss_hot | 0.41 µs at ss_hot | met |
+| Supply power (`power`) | ≤ 4 mW | 3.52 mW | tt only | 3.52 mW | met |
+| integrator1 phase margin (`loop_int`) | ≥ 60° | 77.7° | 74.2° at ff_hot | 74.2° | met |
+| integrator2 phase margin (`loop_int`) | ≥ 60° | 75.4° | 72.9° at ff_cold | 72.9° | met |
+| Model against .noise (`model`) | ≤ 15 % | | | | not built |
+
+The project's own rows (start-up, vref disturbance and offset, loop gain at 5 MHz, booster margins, saturation margins and the mismatch rows) are listed with their figures in `doc/design_review.rst`. `loop_int` and `recovery` ran on the final netlists. `noise`, `startup` and `csa_dc` ran before the last change, a new compensation of the vref buffer, and the other extracted figures also before the NMOS input's gate resistor was shortened from 3.6 to 2.7 MΩ. The schematic column below the ENC table comes from one of the steps before these (the gate resistor as one rppd or as 3.6 MΩ of rhigh). The saturation margins are read from the schematic alone, because `signoff` does not probe devices in an extracted netlist. Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+
+The crossing corners (`make crossings`) are in `doc/design_review.rst`.
 
 ## Using it
 
