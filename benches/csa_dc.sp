@@ -1,38 +1,15 @@
 * csa dc levels and steps
 .param qsmall=4f qlarge=15f tsmall=2u tlarge=5u
-
-* supplies, the CSA on its own source so that its current can be read
-Vdd vdd 0 {vdd}
-Vcsa vdd vddcsa 0
-
-* reference current with its source resistance
-Iref vdd ibias 10u
-Rref vdd ibias 10meg
-
-Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vdd 0 bias
-Xcsa in out outb b1 b1 b2 b2 vsink vcascp vload vfold vloadc vfollow vco nbias vddcsa 0 csa
-Xfeedback in out pz vgf 0 feedback
-
-* strip with its bias resistor, leakage and series resistors
-.include $ROOT/benches/detector.spice
-Xdet strip in vref detector
+.include $ROOT/benches/csa_bench.spice
 
 * hole charge into the strip node, 10 ns with 1 ns edges
 Iqsmall 0 strip pulse(0 {qsmall/10n} {tsmall} 1n 1n 9n 1)
 Iqlarge 0 strip pulse(0 {qlarge/10n} {tlarge} 1n 1n 9n 1)
 
-* shaper stand-in at pz: 1 pF from out, 21 kohm into a virtual ground at vref
-Cpz outb pz 1p
-Rd pz dground 21k
-Edground dground 0 vref 0 1
-
 * input capacitance probe: out held at ac ground only for the ac run
 .param chold=1e-18
 Chold out 0 {chold}
 Iprobe 0 in dc 0 ac 1
-
-* guess for the operating point at in and vref, which otherwise fails to converge at some corners
-.nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385}
 
 .control
 set num_threads=1

@@ -1,28 +1,5 @@
 * csa operating point
-
-* supplies, the CSA on its own source so that its current can be read
-Vdd vdd 0 {vdd}
-Vcsa vdd vddcsa 0
-
-* reference current with its source resistance
-Iref vdd ibias 10u
-Rref vdd ibias 10meg
-
-Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vdd 0 bias
-Xcsa in out outb b1 b1 b2 b2 vsink vcascp vload vfold vloadc vfollow vco nbias vddcsa 0 csa
-Xfeedback in out pz vgf 0 feedback
-
-* strip with its bias resistor, leakage and series resistors
-.include $ROOT/benches/detector.spice
-Xdet strip in vref detector
-
-* shaper stand-in at pz: 1 pF from out, 21 kohm into a virtual ground at vref
-Cpz outb pz 1p
-Rd pz dground 21k
-Edground dground 0 vref 0 1
-
-* guess for the operating point at in and vref, which otherwise fails to converge at some corners
-.nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385}
+.include $ROOT/benches/csa_bench.spice
 
 .control
 set num_threads=1
@@ -48,7 +25,6 @@ end
 let sat_margin_mv = satmin*1e3
 echo "sat_margin_mv = $&sat_margin_mv"
 echo "smallest saturation margin in $satdevice"
-
 
 * M1's current and the room left to the NMOS cascode when out sits 150 mV below rest
 let m1_ma = (@n.xcsa.xm1_1.nsg13_lv_pmos[ids] + @n.xcsa.xm1_2.nsg13_lv_pmos[ids] + @n.xcsa.xm1_3.nsg13_lv_pmos[ids] + @n.xcsa.xm1_4.nsg13_lv_pmos[ids] + @n.xcsa.xm1_5.nsg13_lv_pmos[ids] + @n.xcsa.xm1_6.nsg13_lv_pmos[ids] + @n.xcsa.xm1_7.nsg13_lv_pmos[ids] + @n.xcsa.xm1_8.nsg13_lv_pmos[ids] + @n.xcsa.xm1_9.nsg13_lv_pmos[ids] + @n.xcsa.xm1_10.nsg13_lv_pmos[ids] + @n.xcsa.xm1_11.nsg13_lv_pmos[ids] + @n.xcsa.xm1_12.nsg13_lv_pmos[ids] + @n.xcsa.xm1_13.nsg13_lv_pmos[ids] + @n.xcsa.xm1_14.nsg13_lv_pmos[ids] + @n.xcsa.xm1_15.nsg13_lv_pmos[ids] + @n.xcsa.xm1_16.nsg13_lv_pmos[ids] + @n.xcsa.xm1_17.nsg13_lv_pmos[ids] + @n.xcsa.xm1_18.nsg13_lv_pmos[ids] + @n.xcsa.xm1_19.nsg13_lv_pmos[ids])*1e3
