@@ -28,14 +28,14 @@ def statistics(bench_dir, names):
     folders = sorted(bench_dir.glob("*_sample_*"), key=sample_number)
     if not folders:
         raise ValueError(f"no sample folders in {bench_dir}")
+    samples = [(folder, sample_number(folder), read_figures(folder / "run.log")) for folder in folders]
     rows = []
     for name in names:
         values = []
-        for folder in folders:
-            figures = read_figures(folder / "run.log")
+        for folder, number, figures in samples:
             if name not in figures or not math.isfinite(figures[name]):
                 raise ValueError(f"{folder}: no value of {name}")
-            values.append((figures[name], sample_number(folder)))
+            values.append((figures[name], number))
         count = len(values)
         mean = sum(value for value, _ in values) / count
         sigma = math.sqrt(sum((value - mean) ** 2 for value, _ in values) / (count - 1))
