@@ -25,8 +25,11 @@ MERGED_CELLS := csa
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+XSCHEM ?= xschem
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATIC_CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 
-.PHONY: all budget typ corners mc crossings records layout extract pex test check signoff pending clean
+.PHONY: all netlists budget typ corners mc crossings records layout extract pex test check signoff pending clean
 
 all: typ
 
@@ -35,6 +38,17 @@ $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# leaf cells netlisted from their schematics, with a private xschem home so that an empty HOME works
+netlists: $(foreach cell,$(SCHEMATIC_CELLS),build/xschem/$(cell).spice)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem/home/.xschem
+	@rm -f $@
+	HOME=$(abspath build/xschem/home) $(XSCHEM) --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+	@if grep -n 'IS MISSING' $@ >&2; then rm -f $@; echo "$*: symbol missing" >&2; exit 1; fi
 
 # input transistor sizing
 budget: $(VENV)/installed
@@ -82,7 +96,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # Magic's extraction, one transistor a finger, then one device for each set of parallel fingers
-extract: $(foreach cell,$(MERGED_CELLS),build/merged/$(cell).spice)
+extract: netlists $(foreach cell,$(MERGED_CELLS),build/merged/$(cell).spice)
 
 # Keep Magic's netlist beside the merged one for reading
 .PRECIOUS: build/magic/%.spice
