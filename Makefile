@@ -18,7 +18,7 @@ MC_FIGURES_csa_dc := vref_in_mv
 MC_FIGURES_recovery := recovery_us tail_pct vref_step_mv
 CROSSINGS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := pulse noise linearity recovery loop_csa loop_int
-RECORD_BENCHES := leakage supply
+RECORD_BENCHES := leakage supply power_split
 RECORD_CORNERS := tt ff_hot
 LAYOUT_CELLS := feedback csa
 MERGED_CELLS := csa
@@ -29,7 +29,7 @@ XSCHEM ?= xschem
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATIC_CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 
-.PHONY: all netlists budget typ corners mc crossings records layout extract pex test check signoff pending clean
+.PHONY: all netlists budget typ corners mc crossings records layout layout-png extract pex test check signoff pending datasheet clean
 
 all: typ
 
@@ -79,11 +79,17 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(
 crossing-%: extract
 	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
 
-# leakage and supply records, outside the sign-off
+# records outside the sign-off: leakage, supply and power by block
 records: $(foreach bench,$(RECORD_BENCHES),$(addprefix record-$(bench)-,$(RECORD_CORNERS)))
 
 record-%: extract
 	-$(SIGNOFF) sim benches/records.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/records/$*
+
+# noise at two more detector capacitances, for the datasheet
+records: record-noise_cdet
+
+record-noise_cdet: extract
+	-$(SIGNOFF) sim $(CONFIG) noise --corner tt --at cdet=10p,30p --out build/records/noise_cdet
 
 # drawn cells, one Magic run each, with the resistor markers that Magic leaves out
 layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
@@ -95,17 +101,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@test -s $@
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# pictures and sizes of the drawn cells
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py
+
 # Magic's extraction, one transistor a finger, then one device for each set of parallel fingers
 extract: netlists $(foreach cell,$(MERGED_CELLS),build/merged/$(cell).spice)
 
 # Keep Magic's netlist beside the merged one for reading
 .PRECIOUS: build/magic/%.spice
 
-build/magic/%.spice: build/layout/%.gds cells/%.spice layout/extract.toml
+build/magic/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.toml
 	$(SIGNOFF) extract layout/extract.toml $* --to build/magic
 
-build/merged/%.spice: build/magic/%.spice cells/%.spice bodrin/merge.py $(VENV)/installed
-	$(PYTHON) -m bodrin.merge $< --schematic cells/$*.spice --out $@
+build/merged/%.spice: build/magic/%.spice build/xschem/%.spice bodrin/merge.py $(VENV)/installed
+	$(PYTHON) -m bodrin.merge $< --schematic build/xschem/$*.spice --out $@
 
 # extracted CSA and feedback as the sign-off checks them, then every channel bench on them at every corner
 pex: layout extract
@@ -133,6 +143,10 @@ pending:
 	@cat signoff/pending
 
 check: test budget signoff
+
+# datasheet from one sign-off run, the records, the crossing corners and the layout
+datasheet: signoff records crossings layout-png $(VENV)/installed
+	$(PYTHON) -m bodrin.datasheet
 
 clean:
 	rm -rf build

@@ -45,5 +45,47 @@ echo "vcascp_v = $&v(vcascp)"
 echo "vload_v = $&v(vload)"
 echo "vloadc_v = $&v(vloadc)"
 echo "bias_ua = $&bias_ua"
+
+* Print the branch currents and node levels for the schematic
+foreach device mref mnmaster mnload mnloadref mnfollow mncascp mnshift mncasc mnbias mcor msinkr msinkc mshifta mshiftb
+  let current = 1e6*@n.xbias.x{$device}.nsg13_lv_nmos[ids]
+  echo "{$device}_ua = $&current"
+end
+foreach device mpmaster mpnbias mpsink mpvgf mpshift mpco mpfollow mloadr m1c
+  let current = 1e6*@n.xbias.x{$device}.nsg13_lv_pmos[ids]
+  echo "{$device}_ua = $&current"
+end
+let m1r = 0
+let k = 1
+while k <= 21
+  let m1r = m1r + 1e6*@n.xbias.xm1r_{$&k}.nsg13_lv_pmos[ids]
+  let k = k + 1
+end
+echo "m1r_ua = $&m1r"
+let mcoc = 0
+let k = 1
+while k <= 6
+  let mcoc = mcoc + 1e6*@n.xbias.xmcoc_{$&k}.nsg13_lv_nmos[ids]
+  let k = k + 1
+end
+echo "mcoc_ua = $&mcoc"
+let mf = 0
+let k = 1
+while k <= 20
+  let mf = mf + 1e6*@n.xbias.xmf{$&k}.nsg13_lv_nmos[ids]
+  let k = k + 1
+end
+echo "mf_ua = $&mf"
+foreach resistor rncasc rvbl1 rfoldt
+  let current = 1e6*abs(@n.xbias.x{$resistor}.nr1[ibody])
+  echo "{$resistor}_ua = $&current"
+end
+echo "ibias_v = $&v(ibias)"
+echo "vco_v = $&v(vco)"
+echo "vfollow_v = $&v(vfollow)"
+foreach node ncasc ncascm pmasterc pref loadc loadg loadr loadrefc followc cascps cascpd sinkg sinkr sinkc nbiasd vgfd outr shifta shifty foldd
+  let level = v(xbias.{$node})
+  echo "{$node}_v = $&level"
+end
 .endc
 .end

@@ -31,5 +31,29 @@ let m1_ma = (@n.xcsa.xm1_1.nsg13_lv_pmos[ids] + @n.xcsa.xm1_2.nsg13_lv_pmos[ids]
 let m3_room_mv = (v(out) - 0.15 - v(xcsa.fold) - @n.xcsa.xm3.nsg13_lv_nmos[vdss])*1e3
 echo "m1_ma = $&m1_ma"
 echo "m3_room_mv = $&m3_room_mv"
+
+* Print the rest levels and branch currents that the schematics carry
+foreach net in out outb b1 b2 pz vgf vco vsink vcascp vload vfold vloadc vfollow nbias
+  let level = v({$net})
+  echo "{$net}_v = $&level"
+end
+foreach net gco d1 fold sink load loadc b1s b1t b1d b2a b2b b2s b2t b2d
+  let level = v(xcsa.{$net})
+  echo "{$net}_v = $&level"
+end
+let m6_ma = (@n.xcsa.xm6_1.nsg13_lv_nmos[ids] + @n.xcsa.xm6_2.nsg13_lv_nmos[ids] + @n.xcsa.xm6_3.nsg13_lv_nmos[ids] + @n.xcsa.xm6_4.nsg13_lv_nmos[ids] + @n.xcsa.xm6_5.nsg13_lv_nmos[ids] + @n.xcsa.xm6_6.nsg13_lv_nmos[ids] + @n.xcsa.xm6_7.nsg13_lv_nmos[ids] + @n.xcsa.xm6_8.nsg13_lv_nmos[ids])*1e3
+echo "m6_ma = $&m6_ma"
+foreach device m2 m4 m4c mb1t mb1a mb1b mb2t mb2a mb2b mfol mfols
+  let current = @n.xcsa.x{$device}.nsg13_lv_pmos[ids]*1e6
+  echo "{$device}_ua = $&current"
+end
+foreach device m5 m3 mb1m mb1o mb2fa mb2fb mb2sa mb2sb mb2m mb2o
+  let current = @n.xcsa.x{$device}.nsg13_lv_nmos[ids]*1e6
+  echo "{$device}_ua = $&current"
+end
+let mf_na = @n.xfeedback.xmf.nsg13_lv_nmos[ids]*1e9
+let mpz_na = (@n.xfeedback.xmpz1.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz2.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz3.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz4.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz5.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz6.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz7.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz8.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz9.nsg13_lv_nmos[ids] + @n.xfeedback.xmpz10.nsg13_lv_nmos[ids])*1e9
+echo "mf_na = $&mf_na"
+echo "mpz_na = $&mpz_na"
 .endc
 .end

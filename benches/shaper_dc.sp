@@ -82,5 +82,42 @@ end
 let shifter = @n.xchannel.xintegrator2.xpdiode.nsg13_lv_pmos[ids] + @n.xchannel.xintegrator2.xpsource1.nsg13_lv_pmos[ids] + @n.xchannel.xintegrator2.xpsource2.nsg13_lv_pmos[ids]
 let shifter_ua = 1e6*shifter
 echo "supply current of the vbl level shifter in uA: $&shifter_ua"
+
+* Print each amplifier's branch currents and node levels for its schematic
+set tags = ( amp1 amp2 refbuf blbuf )
+let index = 0
+foreach amp xintegrator1.xamp xintegrator2.xamp xintegrator2.xrefbuf xintegrator2.xblbuf
+  let index = index + 1
+  set tag = $tags[$&index]
+  let tail_ua = 1e6*(@n.xchannel.{$amp}.xinn.nsg13_lv_nmos[ids] + @n.xchannel.{$amp}.xinp.nsg13_lv_nmos[ids])
+  let load1_ua = 1e6*@n.xchannel.{$amp}.xload1.nsg13_lv_pmos[ids]
+  let load2_ua = 1e6*@n.xchannel.{$amp}.xload2.nsg13_lv_pmos[ids]
+  let drive_ua = 1e6*@n.xchannel.{$amp}.xdrive.nsg13_lv_pmos[ids]
+  echo "{$tag}_tail_ua = $&tail_ua"
+  echo "{$tag}_load1_ua = $&load1_ua"
+  echo "{$tag}_load2_ua = $&load2_ua"
+  echo "{$tag}_drive_ua = $&drive_ua"
+  foreach node tail mirror first gate drivegate
+    let level = v(xchannel.{$amp}.{$node})
+    echo "{$tag}_{$node}_v = $&level"
+  end
+
+  * Take the port levels from the devices, since the ports carry the parent's net names
+  let inp_v = v(xchannel.{$amp}.tail) + @n.xchannel.{$amp}.xinp.nsg13_lv_nmos[vgs]
+  let inn_v = v(xchannel.{$amp}.tail) + @n.xchannel.{$amp}.xinn.nsg13_lv_nmos[vgs]
+  let out_v = v(vdd) - @n.xchannel.{$amp}.xdrive.nsg13_lv_pmos[vds]
+  echo "{$tag}_inp_v = $&inp_v"
+  echo "{$tag}_inn_v = $&inn_v"
+  echo "{$tag}_out_v = $&out_v"
+end
+* Print the differentiator's rest levels and the pole-zero current through Rd for its schematic
+foreach net csabuf d sum
+  let level = v(xchannel.{$net})
+  echo "{$net}_v = $&level"
+end
+let b_v = v(xchannel.xdifferentiator.b)
+echo "b_v = $&b_v"
+let rd_na = 1e9*@n.xchannel.xdifferentiator.xrd.nr1[ibody]
+echo "rd_na = $&rd_na"
 .endc
 .end

@@ -298,3 +298,19 @@ Arrays in the merged netlist
 
 Baseline spread on the extracted netlist
   ``baseline`` with 30 samples gave σ = 4.52 mV at tt on the extracted CSA and feedback against 3.39 mV on the schematic. The two runs draw different random values for each device, because the netlists hold other devices in another order, so their samples are not paired, and the σ of 30 samples is itself uncertain by about 13 %. The difference has not been traced further. Both are within 8 mV.
+
+Schematics
+----------
+
+The leaf cells (``csa``, ``feedback``, ``differentiator``, ``opamp``, ``buffer``, ``refbuffer`` and ``bias``) are xschem schematics drawn with the kit's symbols, and ``make netlists`` writes ``build/xschem/CELL.spice`` from them. The sign-off configurations, ``make extract`` and the merge take those netlists. ``integrator1``, ``integrator2`` and ``channel`` stay hand-written SPICE that instantiates them. Each schematic carries the operating point at tt beside its nets, from the run that its note names (``csa_op`` and ``shaper_dc`` with ``--schematic``, ``bias_dc``).
+
+Before the hand-written SPICE of the leaf cells was removed, each xschem netlist was compared with it device by device (instance name, model, nets in order and every parameter). All seven matched in their ports and in every device (66 in ``csa``, 12 in ``feedback``, 14 in ``differentiator``, 36 in ``opamp``, 17 in ``buffer``, 27 in ``refbuffer``, 126 in ``bias``). The only textual difference is that xschem writes ``ng=1`` where the old files left the kit's default. On the xschem netlists ``signoff sim signoff/bodrin.toml pulse --corner tt`` gave 34.3437 mV/fC and 88.8527 ns, and ``noise`` gave 702.126 e-, as before, and ``signoff run signoff/csa.toml --only lvs`` matched both drawn cells.
+
+Subcircuit header from xschem
+  Netlisted as a top level, each cell came out as a flat deck without ``.subckt``. xschem writes the subcircuit header only with ``top_is_subckt`` set (``set top_subckt`` has no effect), and then lists the ports in the order of the pins in the file, which is therefore kept as the old port order.
+
+Missing symbols netlisted silently
+  A schematic that names a symbol outside the kit's library paths is netlisted with the device left out, and xschem still exits with 0. ``make netlists`` fails when the log reports a missing symbol or the netlist is empty.
+
+Pole-zero current read through the extracted feedback
+  ``shaper_dc`` first read the pole-zero current as the sum of the Mpz copies' drain currents. ``feedback`` is simulated from Magic's extraction, whose devices carry other names, so the bench stopped with unknown devices and ``shaper_saturation`` went unmeasured. The current is now read in Rd, which stays schematic.
