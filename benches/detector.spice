@@ -3,9 +3,12 @@
 * leakage current, which the leakage record steps
 .param ileak=5n
 
+* strip capacitance, which the datasheet steps
+.param cdet=20p
+
 .subckt detector strip pad bias
 * strip capacitance and bias resistor
-Cdet strip 0 20p
+Cdet strip 0 {cdet}
 Rbias strip bias 1.5meg
 
 * leakage as a reverse-biased diode, so .noise sees its 2qI shot noise

@@ -25,6 +25,11 @@ while k < count
   let const.heights[k] = top - base
   let height_mv = 1000*(top - base)
   echo "charge $&qk fC: height $&height_mv mV"
+
+  * waveform for the datasheet, named by the charge in tenths of a fC
+  let tenths = qk*10
+  set wavefile = wave_{$&tenths}.txt
+  wrdata $wavefile v(out)
   let const.k = k + 1
 end
 

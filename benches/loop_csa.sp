@@ -81,6 +81,9 @@ echo "loopgain_5mhz_db = $&loopgain_5mhz_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 
+* loop gain against frequency, for the datasheet's Bode plot
+wrdata loop_csa.txt loop_db loop_deg
+
 * combine the injections of each booster loop
 let b1vx = ac3.v(b1g)
 let b1ix = ac3.i(vb1v)

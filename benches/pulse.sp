@@ -25,5 +25,8 @@ echo "baseline_v = $&base"
 echo "pulse_mv = $&pulse_mv"
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "peaking_ns = $&peaking_ns"
+
+* waveform for the datasheet
+wrdata pulse.txt v(out)
 .endc
 .end

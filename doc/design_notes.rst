@@ -253,7 +253,7 @@ NMOS input tied to ground through the substrate
   LVS failed on ``csa`` because M6's sources reached ``vss`` only through the substrate. The Metal5 bus above the PMOS well had been drawn under a net name of its own, so the script drew no via from it to M6's risers or to the ground trunk. The bus is now drawn as ``vss``. M6 carries 0.85 mA, so the trunk from the bottom ``vss`` bus runs on TopMetal1 (4 µm wide), where it drops well under a millivolt, rather than the few millivolts that Metal4 would give.
 
 The bias cell beside the drawn blocks
-  Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes ``cells/bias.spice`` through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
+  Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes the bias netlist (now ``build/xschem/bias.spice``) through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
 
 Channel benches slowed by one transistor a finger
   On the earlier drawing of the CSA, before the NMOS input, Magic wrote every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against 8.1 s and 11.3 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices then, and 47 from 999 transistors on the present drawing). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. On Magic's netlist those probes found no device, and ``csa_dc`` failed at tt and in all 30 samples because ``m1_a`` and ``m3_vdsat`` read exactly 0. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt, each timed beside one other run, and the whole of ``signoff run signoff/bodrin.toml`` takes 634 s on two cores. ``feedback`` is simulated as Magic extracts it, because it holds only 13 transistors.

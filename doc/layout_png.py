@@ -27,9 +27,15 @@ def draw(cell, source, target):
     path = os.path.join(target, f"{cell}_layout.png")
     view.save_image(path, width, height)
     print(f"layout_png: wrote {path} ({box.width():.1f} x {box.height():.1f} um)")
+    return box.width(), box.height()
 
 
 if __name__ == "__main__":
     here = os.path.dirname(os.path.abspath(__file__))
-    for name in CELLS:
-        draw(name, os.path.join(here, "..", "build", "layout"), here)
+    source = os.path.join(here, "..", "build", "layout")
+    sizes = [(name, *draw(name, source, here)) for name in CELLS]
+
+    # Keep the sizes beside the layouts for the datasheet
+    with open(os.path.join(source, "area.txt"), "w") as handle:
+        for name, width, height in sizes:
+            handle.write(f"{name} {width:.3f} {height:.3f}\n")

@@ -1,0 +1,38 @@
+# Datasheet readers
+
+from pathlib import Path
+
+import pytest
+
+from bodrin import datasheet
+
+CASES = Path(__file__).parent / "cases"
+
+
+# Check that a missing run writes no datasheet
+def test_missing_run_fails(tmp_path, capsys):
+    status = datasheet.main(["--run", str(tmp_path / "none"), "--doc", str(tmp_path / "doc")])
+    assert status == 1
+    assert "is missing" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+# Check that a garbled waveform stops the plots
+def test_garbled_waveform_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not a waveform|garbled"):
+        datasheet.columns(CASES / "datasheet_garbled" / "pulse.txt", 2)
+
+
+# Check that a short linearity log is refused
+def test_too_few_charge_lines_fail():
+    with pytest.raises(datasheet.DatasheetError, match="2 charge lines"):
+        datasheet.charge_heights(CASES / "datasheet_garbled" / "run.log")
+
+
+# Check the order of the charge lines
+def test_charge_lines_are_read_in_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("charge 15 fC: height 480 mV\nnoise\ncharge 0.5 fC: height 16.4 mV\ncharge 4 fC: height 130 mV\n")
+    charges, heights = datasheet.charge_heights(log)
+    assert list(charges) == [15.0, 0.5, 4.0]
+    assert list(heights) == [480.0, 16.4, 130.0]

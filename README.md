@@ -14,48 +14,29 @@ The input transistor is sized analytically. The EKV transconductance interpolati
 
 ## Results
 
-The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic. The tables come from `signoff sim signoff/bodrin.toml BENCH --corner CORNER` at the five corners of the configuration, extracted unless marked as schematic (the same with `--schematic`).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply and bias, the power by block, the specification table at the five corners, the main curves, the noise model's tables and the records outside the specification, each from the run that it names. `make datasheet` writes it. The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic.
 
-| ENC (`noise`), limit 900 e- | tt | ff_hot | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|---|
-| Schematic | 704.7 | 831.2 | 741.7 | 679.6 | 603.8 |
-| Extracted | 702.2 | 829.6 | 742.2 | 678.7 | 603.1 |
-
-The stretch row of 700 e- at typical is missed by 2.2 e- on the extracted netlist and 4.7 e- on the schematic.
-
-| Row | Limit | Extracted, tt | Extracted, worst corner | Schematic, worst corner | Status |
-|---|---|---|---|---|---|
-| Function, 4 fC pulse (`pulse`) | 70 to 210 mV | 137.3 mV | 122.4 mV at ss_hot | 123.2 mV at ss_hot | met |
-| Peaking time, 4 fC (`pulse`) | 72 to 108 ns | 88.8 ns | 73.9 ns at ff_cold, 106.4 ns at ss_hot | 73.4 ns, 105.8 ns | met |
-| Gain, 4 fC (`pulse`) | 29.75 to 40.25 mV/fC | 34.3 | 30.6 at ss_hot, 39.2 at ff_cold | 30.8, 39.7 | met |
-| CSA loop phase margin (`loop_csa`) | ≥ 60° | 80.0° | 78.5° at ss_hot | 85.0° at ss_hot | met |
-| INL, 0.5 to 15 fC (`linearity`) | ≤ 2 % | 1.16 % | 1.19 % at ss_hot | 1.13 % at ss_hot | met |
-| Baseline σ, 30 samples (`baseline`) | ≤ 8 mV | 4.52 mV | tt only | 3.39 mV | met |
-| Recovery after 15 fC (`recovery`) | ≤ 3 µs | 0.32 µs | 0.39 µs at ss_hot | 0.41 µs at ss_hot | met |
-| Supply power (`power`) | ≤ 4 mW | 3.52 mW | tt only | 3.52 mW | met |
-| integrator1 phase margin (`loop_int`) | ≥ 60° | 77.7° | 74.2° at ff_hot | 74.2° | met |
-| integrator2 phase margin (`loop_int`) | ≥ 60° | 75.4° | 72.9° at ff_cold | 72.9° | met |
-| Model against .noise (`model`) | ≤ 15 % | | | | not built |
-
-The project's own rows (start-up, vref disturbance and offset, loop gain at 5 MHz, booster margins, saturation margins and the mismatch rows) are listed with their figures in `doc/design_review.rst`. `loop_int` and `recovery` ran on the final netlists. `noise`, `startup` and `csa_dc` ran before the last change, a new compensation of the vref buffer, and the other extracted figures also before the NMOS input's gate resistor was shortened from 3.6 to 2.7 MΩ. The schematic column below the ENC table comes from one of the steps before these (the gate resistor as one rppd or as 3.6 MΩ of rhigh). The saturation margins are read from the schematic alone, because `signoff` does not probe devices in an extracted netlist. Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
-
-The crossing corners (`make crossings`) are in `doc/design_review.rst`.
+Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons and figures in `signoff/pending`. The design review table, `doc/design_review.rst`, lists each finding of the plan's review with the run that covers it, and `doc/design_notes.rst` records each design failure with its cause and fix.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `signoff` command and Python 3 with the packages in `requirements.txt`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, xschem, Magic, netgen, the `signoff` command and Python 3 with the packages in `requirements.txt`.
 
 | Command | What it does |
 |---|---|
+| `make netlists` | Netlists the leaf-cell schematics with xschem into `build/xschem/CELL.spice`, which every configuration simulates. |
 | `make typ` | Runs every bench at the typical corner and prints its figures. |
 | `make check` | Runs the unit tests, builds the layouts and the merged CSA netlist, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. This is what CI runs. |
 | `make budget CDET=20p TPEAK=90n` | Fits the EKV model to the kit, prints the noise budget and the chosen input width, length and current, and writes `build/budget/budget.json`. |
 | `make corners` | Runs every bench at every corner. |
 | `make mc` | Runs the mismatch benches with 30 fixed-seed samples at typical and prints each figure's mean, sigma and extreme samples. |
-| `make records` | Runs the leakage and supply records of `benches/records.toml` at tt and ff_hot, outside the sign-off. |
+| `make model` | Runs the `model` bench at every corner and prints the noise model's tables: ENC against the detector capacitance (5 to 40 pF) with its terms, the gain and the baseline sigma with its offset sources, and the worst corner of each figure. |
+| `make records` | Runs the leakage, supply and power-by-block records of `benches/records.toml` at tt and ff_hot, and the noise bench at 10 and 30 pF, outside the sign-off. |
 | `make crossings` | Runs the channel benches once at the crossing corners of `benches/crossings.toml` (ff at 1.14 V and 85 °C, and each process corner with the opposite passive corner), outside the sign-off. |
 | `make layout` | Draws `csa` and `feedback` in Magic and writes `build/layout/CELL.gds`. |
 | `make extract` | Extracts `csa` with Magic and writes `build/merged/csa.spice`, with each set of parallel fingers as one device. Both configurations simulate this netlist. |
+| `make layout-png` | Draws the layout pictures of the datasheet and writes the cell sizes to `build/layout/area.txt`. |
+| `make datasheet` | Runs the sign-off, the records and the crossings, then writes `doc/datasheet.md` and its plots in `doc/datasheet/`. |
 | `make pex` | Checks both extracted cells with `signoff extract`, then runs every channel bench on them at every corner. |
 
 `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -64,10 +45,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 
 | Path | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block. Leaf cells: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`. Levels above: `integrator1`, `integrator2`, `channel`. |
+| `cells/` | One file a block. Leaf cells as xschem schematics: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`. Levels above as SPICE subcircuits: `integrator1`, `integrator2`, `channel`. |
 | `benches/` | One ngspice testbench a figure group, the detector model and the noise-contributor ranking. |
-| `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search), the finger merging of extracted netlists and the mismatch statistics. |
+| `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search), the noise model and its bench, the finger merging of extracted netlists, the mismatch statistics and the datasheet writer. |
 | `layout/` | The Magic scripts that draw `csa` and `feedback`, and the configuration for Magic's own extraction of them. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
 | `tests/` | Unit tests and their input cases, and the planted faults that the sign-off must catch. |
-| `doc/` | The design review table and the design notes. |
+| `doc/` | The datasheet and its plots (generated by `make datasheet`), the layout pictures (`make layout-png`), the design review table and the design notes. |
