@@ -1,0 +1,476 @@
+# Block decks of the model bench
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from bodrin import spice
+from bodrin.merge import logical_lines
+
+ROOT = Path(__file__).resolve().parent.parent
+DONE = "model_deck_done"
+SWEEP = "dec 20 1k 1g"
+SWEEP_POINTS = 121
+PRINT_LINE = re.compile(r"^\s*([\w.()\[\]@:#-]+)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*(error|fatal)|not available|simulation interrupted|singular matrix|"
+                     r"timestep too small|no such vector|measure.*failed", re.IGNORECASE)
+
+# CSA nets that stay free in the CSA deck, because only the booster loops reach them
+FREE_NETS = ("b1", "b2")
+
+# Detector elements, as benches/detector.spice names them
+DETECTOR = {"cdet": "@c.xdet.cdet[capacitance]", "rstrip": "@r.xdet.rstrip[resistance]",
+            "rcable": "@r.xdet.rcable[resistance]", "rinter": "@r.xdet.rinter[resistance]",
+            "rbias": "@r.xdet.rbias[resistance]", "ileak": "@d.xdet.dleak[id]"}
+
+# Offset sources: the level above, the instance cell, its port and the zero source put in series
+OFFSETS = {
+    "integrator1": ("integrator1", "opamp", 0, "vmodelamp"),
+    "integrator2": ("integrator2", "opamp", 0, "vmodelamp"),
+    "vref_buffer": ("integrator2", "refbuffer", 0, "vmodelref"),
+    "vbl_buffer": ("integrator2", "buffer", 0, "vmodelbl"),
+    "vref_in": ("channel", "bias", 2, "vmodelvref"),
+    "vbl": ("channel", "bias", 3, "vmodelvbl"),
+}
+OFFSET_STEP = 1e-3
+PZ_SOURCE, PZ_STEP = "imodelpz", 1e-9
+
+# Shaper devices whose gm sets how much of their mirror's mismatch reaches the input
+AMPLIFIERS = {
+    "integrator1": "xchannel.xintegrator1.xamp",
+    "integrator2": "xchannel.xintegrator2.xamp",
+    "vref_buffer": "xchannel.xintegrator2.xrefbuf",
+    "vbl_buffer": "xchannel.xintegrator2.xblbuf",
+}
+M1_COUNT = 19
+CHANNEL_PORTS = ("in", "out", "vref", "ibias", "vdd")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# Run and check
+
+def run_deck(folder, name, lines, timeout=900):
+    """Write one deck, run it in folder and return its checked log."""
+    folder = Path(folder)
+    _, osdi = spice.kit_models()
+    spice.write_spiceinit(folder, osdi)
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    try:
+        log = spice.run_ngspice(folder, f"{name}.sp", timeout=timeout)
+    except spice.SimulationError as error:
+        raise ModelError(f"{name}: {error}") from None
+    (folder / f"{name}.log").write_text(log)
+    return check_log(log, f"{name}.log")
+
+
+def check_log(log, where):
+    for line in log.splitlines():
+        if FAILURE.search(line):
+            raise ModelError(f"{where}: {line.strip()}")
+    if DONE not in log.split():
+        raise ModelError(f"{where}: run ended before its last analysis")
+    return log
+
+
+def read_log(folder, name):
+    path = Path(folder) / f"{name}.log"
+    if not path.is_file():
+        raise ModelError(f"{path.name}: simulator log missing")
+    return check_log(path.read_text(), path.name)
+
+
+def printed(log, where):
+    """Every 'name = value' line of a log, each name once."""
+    values = {}
+    for line in log.splitlines():
+        match = PRINT_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise ModelError(f"{where}: {name} printed twice")
+        try:
+            values[name] = spice.strict_float(match.group(2), where)
+        except spice.SimulationError as error:
+            raise ModelError(str(error)) from None
+    return values
+
+
+def need(values, name, where):
+    if name.lower() not in values:
+        raise ModelError(f"{where}: no value printed for {name}")
+    return values[name.lower()]
+
+
+def number(text, where):
+    try:
+        return spice.strict_float(text, where)
+    except spice.SimulationError as error:
+        raise ModelError(str(error)) from None
+
+
+def read_table(path, names, rows=SWEEP_POINTS):
+    """Columns of a wrdata table: the scale, then each named vector (complex ones as real, imaginary)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path.name}: simulator output missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ModelError(f"{path.name}: simulator output is empty")
+    header = lines[0].split()
+    if not header or header[0] not in ("frequency", "time") or sorted(set(header[1:])) != sorted(names):
+        raise ModelError(f"{path.name}: unexpected header {lines[0].strip()!r}")
+    data = []
+    for index, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise ModelError(f"{path.name}:{index}: truncated or garbled line {line.strip()!r}")
+        data.append([number(text, f"{path.name}:{index}") for text in fields])
+    if len(data) < rows:
+        raise ModelError(f"{path.name}: {len(data)} rows, expected {rows}")
+    data = np.array(data)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path.name}: scale column is not increasing")
+    columns = {}
+    for name in names:
+        where = [index for index, word in enumerate(header) if word == name]
+        columns[name] = data[:, where[0]] + 1j * data[:, where[1]] if len(where) == 2 else data[:, where[0]]
+    return data[:, 0], columns
+
+
+def read_raw(path):
+    """Frequencies and every noise density of an ASCII raw file written after .noise."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path.name}: simulator output missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise ModelError(f"{path.name}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start + 1:start + 1 + count] if len(line.split()) >= 3]
+    if len(names) != count:
+        raise ModelError(f"{path.name}: unreadable variable list")
+    tokens = " ".join(lines[values + 1:]).split()
+    if points < SWEEP_POINTS or len(tokens) != points * (count + 1):
+        raise ModelError(f"{path.name}: truncated, {len(tokens)} numbers for {points} points of {count}")
+    table = np.array([number(text, path.name) for index, text in enumerate(tokens) if index % (count + 1)])
+    table = table.reshape(points, count)
+    spectra = dict(zip(names, table.T))
+    if "frequency" not in spectra or "onoise_spectrum" not in spectra:
+        raise ModelError(f"{path.name}: no output noise spectrum")
+    return spectra.pop("frequency"), spectra
+
+
+def device_powers(spectra):
+    """Output noise power density of each whole device, the generators under it left out."""
+    names = sorted(name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum")
+    whole = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    return {name[len("onoise_"):]: spectra[name] ** 2 for name in whole}
+
+
+# Netlist text
+
+def inline(path, skip=None):
+    """A file with its $ROOT includes replaced by their text, those under the folder skip left out."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            relative = words[1][len("$ROOT/"):]
+            if not (skip and relative.startswith(skip)):
+                lines += inline(ROOT / relative, skip)
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_lines(lines, name):
+    """Body lines of one .subckt, and its ports."""
+    body, ports, inside = [], None, False
+    for line in logical_lines("\n".join(lines)):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif words[:1] and words[0].lower() == ".ends" and inside:
+            return ports, body
+        elif inside and words and not words[0].startswith("*"):
+            body.append(line)
+    raise ModelError(f"no .subckt {name} with its .ends")
+
+
+def insert_source(lines, cell, instance_cell, port, source):
+    """Put a zero voltage source in series with one port of the instance of instance_cell inside cell."""
+    result, inside, done = [], False, False
+    for line in logical_lines("\n".join(lines)):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and words[1].lower() == cell:
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        if inside and keyword.startswith("x") and words[-1].lower() == instance_cell:
+            if done:
+                raise ModelError(f"{cell} holds more than one {instance_cell}")
+            nets = words[1:-1]
+            shifted = f"{nets[port]}_{source}"
+            result.append(" ".join([words[0], *nets[:port], shifted, *nets[port + 1:], words[-1]]))
+            result.append(f"{source} {shifted} {nets[port]} dc 0")
+            done = True
+            continue
+        result.append(line)
+    if not done:
+        raise ModelError(f"no {instance_cell} inside {cell}")
+    return result
+
+
+def add_to_subckt(text, cell, lines):
+    pattern = re.compile(rf"^(\.ends\s+{cell}\b.*)$", re.IGNORECASE | re.MULTILINE)
+    if not pattern.search(text):
+        raise ModelError(f"no .ends {cell} in the netlist")
+    return pattern.sub(lambda match: "\n".join(lines) + "\n" + match.group(1), text, count=1)
+
+
+def levels_above():
+    return [line for name in ("integrator1", "integrator2", "channel") for line in inline(ROOT / "cells" / f"{name}.spice")]
+
+
+def csa_nets():
+    """Channel nets on the ports of the csa instance, in port order."""
+    _, body = subckt_lines(inline(ROOT / "cells" / "channel.spice"), "channel")
+    found = [line.split() for line in body if line.split()[-1].lower() == "csa"]
+    if len(found) != 1:
+        raise ModelError("channel holds no single csa instance")
+    return [net.lower() for net in found[0][1:-1]]
+
+
+def header_lines(title, header, netlist):
+    return [f"* {title}", f".include {header}", f".include {netlist}"]
+
+
+def detector_bench():
+    """Lines of the channel testbench with the detector, the levels above left out."""
+    return inline(ROOT / "benches" / "channel_bench.spice", skip="cells/")
+
+
+# Reference .noise, set up as the noise bench
+
+def noise_deck(header, netlist):
+    deck = inline(ROOT / "benches" / "noise.sp")
+    lines = header_lines("model reference noise", header, netlist) + deck[1:]
+    return insert_done([line.replace("write spectra.raw", "write noise_spectra.raw")
+                        .replace("> height.txt", "> noise_height.txt") for line in lines])
+
+
+def insert_done(lines):
+    """Echo the completion mark before the end of the control block."""
+    index = max(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
+    return lines[:index] + [f"echo {DONE}"] + lines[index:]
+
+
+# Channel: levels, transfer, pulse and offset sensitivities
+
+def channel_deck(header, netlist):
+    above = levels_above()
+    for cell, instance_cell, port, source in OFFSETS.values():
+        above = insert_source(above, cell, instance_cell, port, source)
+    above = add_to_subckt("\n".join(above), "channel", [f"{PZ_SOURCE} d csaout dc 0"]).splitlines()
+    bench = detector_bench()
+
+    # every csa port, and the nodes that the feedback and shaper decks hold
+    nets = sorted(set(csa_nets()) - {"vdd", "vss"} | {"d", "vgf", "vref", "vbl", "nbias"})
+    nodes = [node(net) for net in nets]
+    probes = [f"print v({node})" for node in nodes] + [f"print {probe}" for probe in DETECTOR.values()]
+    for name, path in AMPLIFIERS.items():
+        probes += [f"print @n.{path}.xinp.nsg13_lv_nmos[gm]", f"print @n.{path}.xload2.nsg13_lv_pmos[gm]"]
+    m1 = [f"@n.xchannel.xcsa.xm1_{index}.nsg13_lv_pmos" for index in range(1, M1_COUNT + 1)]
+    probes += [f"let m1_gm = {' + '.join(f'{name}[gm]' for name in m1)}",
+               f"let m1_ids = {' + '.join(f'abs({name}[ids])' for name in m1)}",
+               "print m1_gm", "print m1_ids", "print v(out)"]
+
+    sources = {name: f"@v.xchannel{'' if cell == 'channel' else '.x' + cell}.{source}[dc]"
+               for name, (cell, _, _, source) in OFFSETS.items()}
+    sources["mpz"] = f"@i.xchannel.{PZ_SOURCE}[dc]"
+    steps = []
+    for name, probe in sources.items():
+        step = PZ_STEP if name == "mpz" else OFFSET_STEP
+        steps += [f"alter {probe}={step:g}", "op", f"let out_{name} = v(out)", f"print out_{name}",
+                  f"alter {probe}=0"]
+
+    return header_lines("model channel", header, netlist) + above + bench + [
+        "Vdd vdd 0 {vdd}",
+        "Iq 0 strip dc 0 ac 1 PULSE(0 0.1u 100n 1n 1n 9n 1)",
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        *probes,
+        "save v(out) v(xchannel.csaout)",
+        f"ac {SWEEP}",
+        "wrdata channel_ac.txt v(out) v(xchannel.csaout)",
+        "tran 0.1n 600n 0 0.2n",
+        "wrdata channel_pulse.txt v(out)",
+
+        # Tighten the tolerance, because one millivolt of offset moves out by a few millivolts only
+        "option reltol=1e-6 vntol=1e-9",
+        "op",
+        "let out_zero = v(out)",
+        "print out_zero",
+        *steps,
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+    ]
+
+
+def read_channel(folder):
+    log = read_log(folder, "model_channel")
+    values = printed(log, "model_channel.log")
+    frequency, ac = read_table(Path(folder) / "channel_ac.txt", ["v(out)", "v(xchannel.csaout)"])
+    time, pulse = read_table(Path(folder) / "channel_pulse.txt", ["v(out)"], rows=100)
+    return values, frequency, ac["v(out)"], ac["v(xchannel.csaout)"], time, pulse["v(out)"]
+
+
+def node(net):
+    """Testbench node of a channel net: a port keeps its name at the top level."""
+    return net if net in CHANNEL_PORTS else f"xchannel.{net}"
+
+
+def level(values, net):
+    return need(values, f"v({node(net)})", "model_channel.log")
+
+
+# CSA and feedback, held at their channel levels
+
+def block_cells(netlist):
+    """The leaf-cell netlist with AC current sources at the CSA's d1 and gco, off until a run turns them on."""
+    text = Path(netlist).read_text()
+    return add_to_subckt(text, "csa", ["imodeld1 0 d1 dc 0 ac 0", "imodelgco 0 gco dc 0 ac 0"])
+
+
+def csa_deck(header, cells, values):
+    nets = csa_nets()
+    held = sorted(set(nets) - set(FREE_NETS) - {"vdd", "vss", "in", "csaout"})
+    lines = header_lines("model csa and feedback", header, cells) + [
+        "Vdd vdd 0 {vdd}",
+        f"Xcsa {' '.join('0' if net == 'vss' else net for net in nets)} csa",
+        f"vin in 0 dc {level(values, 'in'):.9g} ac 0",
+        f"vout csaout 0 dc {level(values, 'csaout'):.9g}",
+        "hsense sense 0 vout 1",
+        *[f"vhold_{net} {net} 0 dc {level(values, net):.9g}" for net in held],
+
+        # feedback alone, its Mf current sensed at in
+        "Xfeedback fin fout fpz fvgf 0 feedback",
+        f"vfin fin 0 dc {level(values, 'in'):.9g} ac 0",
+        f"vfout fout 0 dc {level(values, 'csaout'):.9g}",
+        f"vfpz fpz 0 dc {level(values, 'd'):.9g}",
+        f"vfvgf fvgf 0 dc {level(values, 'vgf'):.9g}",
+        "hfsense fsense 0 vfin 1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set filetype=ascii",
+        "op",
+        "let feedback_current = i(vfin)",
+        "print feedback_current",
+        f"alter vfvgf dc = {level(values, 'vgf') + 1e-3:.9g}",
+        "op",
+        "let feedback_current_up = i(vfin)",
+        "print feedback_current_up",
+        f"alter vfvgf dc = {level(values, 'vgf'):.9g}",
+        "op",
+        f"noise v(sense) vin {SWEEP} 1",
+        "setplot previous",
+        "write csa_noise.raw",
+        f"noise v(fsense) vfin {SWEEP} 1",
+        "setplot previous",
+        "write feedback_noise.raw",
+        "alter @vin[acmag]=1",
+        "alter @vfin[acmag]=1",
+        f"ac {SWEEP}",
+        "wrdata csa_in.txt i(vin) i(vout) i(vfin)",
+        "alter @vin[acmag]=0",
+        "alter @vfin[acmag]=0",
+        "alter @i.xcsa.imodeld1[acmag]=1",
+        f"ac {SWEEP}",
+        "wrdata csa_d1.txt i(vout)",
+        "alter @i.xcsa.imodeld1[acmag]=0",
+        "alter @i.xcsa.imodelgco[acmag]=1",
+        f"ac {SWEEP}",
+        "wrdata csa_gco.txt i(vin) i(vout)",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def read_csa(folder):
+    folder = Path(folder)
+    values = printed(read_log(folder, "model_csa"), "model_csa.log")
+    frequency, drive = read_table(folder / "csa_in.txt", ["i(vin)", "i(vout)", "i(vfin)"])
+    _, d1 = read_table(folder / "csa_d1.txt", ["i(vout)"])
+    _, gate = read_table(folder / "csa_gco.txt", ["i(vin)", "i(vout)"])
+    noise_frequency, csa = read_raw(folder / "csa_noise.raw")
+    _, feedback = read_raw(folder / "feedback_noise.raw")
+    if len(noise_frequency) != len(frequency) or not np.allclose(noise_frequency, frequency):
+        raise ModelError("csa_noise.raw: frequencies differ from the AC tables")
+    return values, frequency, drive, d1["i(vout)"], gate, device_powers(csa), device_powers(feedback)
+
+
+# Shaper, bias and pole-zero copies, from a held CSA output
+
+def shaper_deck(header, netlist, values):
+    ports, body = subckt_lines(levels_above(), "channel")
+    above = [line for line in levels_above()]
+    top = []
+    for line in body:
+        words = line.split()
+        if words[-1].lower() == "csa":
+            continue
+        top.append(" ".join("0" if word.lower() == "vss" else word for word in words))
+    bench = [line for line in detector_bench() if not line.lower().startswith("xchannel") and not line.lower().startswith("xdet")
+             and not line.lower().startswith(".nodeset")]
+    return header_lines("model shaper", header, netlist) + above + bench + top + [
+        "Vdd vdd 0 {vdd}",
+        f"vmodelin in 0 dc {level(values, 'in'):.9g}",
+        f"vmodelcsaout csaout 0 dc {level(values, 'csaout'):.9g}",
+        f"vmodelcsabuf csabuf 0 dc {level(values, 'csabuf'):.9g} ac 1",
+        f".nodeset v(vref)={level(values, 'vref'):.9g}",
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        "let shaper_out = v(out)",
+        "print shaper_out",
+        f"noise v(out) vmodelcsabuf {SWEEP} 1",
+        "setplot previous",
+        "write shaper_noise.raw",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+    ]
+
+
+def read_shaper(folder):
+    values = printed(read_log(folder, "model_shaper"), "model_shaper.log")
+    frequency, spectra = read_raw(Path(folder) / "shaper_noise.raw")
+    return values, frequency, device_powers(spectra)
+
+
+def read_noise(folder):
+    """ENC and pulse height of the reference .noise run."""
+    values = printed(read_log(folder, "model_noise"), "model_noise.log")
+    return need(values, "enc_e", "model_noise.log"), need(values, "height_mv", "model_noise.log")
