@@ -352,15 +352,43 @@ def level(values, net):
 
 # CSA and feedback, held at their channel levels
 
+def csa_devices(text):
+    """Kit devices of the csa subcircuit with the two nets that their noise current flows between."""
+    ports, body = subckt_lines(text.splitlines(), "csa")
+    found = {}
+    for line in body:
+        words = line.split()
+        model = words[-1] if "=" not in words[-1] else next(word for word in reversed(words) if "=" not in word)
+        if not words[0].lower().startswith("x"):
+            continue
+        if re.fullmatch(r"sg13_lv_[np]mos", model.lower()):
+            found[words[0].lower()] = (words[1].lower(), words[3].lower())
+        elif model.lower() in ("rppd", "rhigh"):
+            found[words[0].lower()] = (words[1].lower(), words[2].lower())
+    return ports, found
+
+
+def inner_nets(text):
+    """Nets inside the csa that carry a device's noise current, and the free booster outputs, in a fixed order."""
+    ports, found = csa_devices(text)
+    nets = {net for pair in found.values() for net in pair}
+    return sorted(nets - set(ports) | set(FREE_NETS))
+
+
 def block_cells(netlist):
-    """The leaf-cell netlist with AC current sources at the CSA's d1 and gco, off until a run turns them on."""
+    """The leaf-cell netlist with an AC current source, off until a run turns it on, at every inner CSA net."""
     text = Path(netlist).read_text()
-    return add_to_subckt(text, "csa", ["imodeld1 0 d1 dc 0 ac 0", "imodelgco 0 gco dc 0 ac 0"])
+    sources = [f"imodelnet{index} 0 {net} dc 0 ac 0" for index, net in enumerate(inner_nets(text))]
+    return add_to_subckt(text, "csa", sources)
 
 
 def csa_deck(header, cells, values):
     nets = csa_nets()
     held = sorted(set(nets) - set(FREE_NETS) - {"vdd", "vss", "in", "csaout"})
+    injections = []
+    for index, _ in enumerate(inner_nets(Path(cells).read_text())):
+        injections += [f"alter @i.xcsa.imodelnet{index}[acmag]=1", f"ac {SWEEP}",
+                       f"wrdata csa_net{index}.txt i(vin) i(vout)", f"alter @i.xcsa.imodelnet{index}[acmag]=0"]
     lines = header_lines("model csa and feedback", header, cells) + [
         "Vdd vdd 0 {vdd}",
         f"Xcsa {' '.join('0' if net == 'vss' else net for net in nets)} csa",
@@ -402,13 +430,7 @@ def csa_deck(header, cells, values):
         "wrdata csa_in.txt i(vin) i(vout) i(vfin)",
         "alter @vin[acmag]=0",
         "alter @vfin[acmag]=0",
-        "alter @i.xcsa.imodeld1[acmag]=1",
-        f"ac {SWEEP}",
-        "wrdata csa_d1.txt i(vout)",
-        "alter @i.xcsa.imodeld1[acmag]=0",
-        "alter @i.xcsa.imodelgco[acmag]=1",
-        f"ac {SWEEP}",
-        "wrdata csa_gco.txt i(vin) i(vout)",
+        *injections,
         f"echo {DONE}",
         ".endc",
         ".end",
@@ -417,16 +439,25 @@ def csa_deck(header, cells, values):
 
 
 def read_csa(folder):
+    """Operating values, input drive, the response to a current at each inner net, and the noise densities."""
     folder = Path(folder)
     values = printed(read_log(folder, "model_csa"), "model_csa.log")
     frequency, drive = read_table(folder / "csa_in.txt", ["i(vin)", "i(vout)", "i(vfin)"])
-    _, d1 = read_table(folder / "csa_d1.txt", ["i(vout)"])
-    _, gate = read_table(folder / "csa_gco.txt", ["i(vin)", "i(vout)"])
+    cells = folder / "model_cells.spice"
+    if not cells.is_file():
+        raise ModelError(f"{cells.name}: netlist of the CSA run missing")
+    ports, devices = csa_devices(cells.read_text())
+    channel = dict(zip(ports, csa_nets()))
+    devices = {name: tuple(channel.get(net, net) for net in pair) for name, pair in devices.items()}
+    responses = {}
+    for index, net in enumerate(inner_nets(cells.read_text())):
+        _, table = read_table(folder / f"csa_net{index}.txt", ["i(vin)", "i(vout)"])
+        responses[net] = (table["i(vin)"], table["i(vout)"])
     noise_frequency, csa = read_raw(folder / "csa_noise.raw")
     _, feedback = read_raw(folder / "feedback_noise.raw")
     if len(noise_frequency) != len(frequency) or not np.allclose(noise_frequency, frequency):
         raise ModelError("csa_noise.raw: frequencies differ from the AC tables")
-    return values, frequency, drive, d1["i(vout)"], gate, device_powers(csa), device_powers(feedback)
+    return values, frequency, drive, responses, devices, device_powers(csa), device_powers(feedback)
 
 
 # Shaper, bias and pole-zero copies, from a held CSA output

@@ -61,7 +61,7 @@ SHAPER_TERMS = [
 LABELS = {
     "rstrip": "Strip, 42 ohm", "rcable": "Cable, 12.7 ohm", "rinter": "Interconnect, 15 ohm",
     "m1": "M1, PMOS input", "rg": "Rg, NMOS gate resistor", "mf": "Mf, feedback current",
-    "rbias": "Bias resistor", "leakage": "Leakage", "shaper_other": "Shaper, other",
+    "rbias": "Bias resistor", "leakage": "Leakage", "csa_other": "CSA, other", "shaper_other": "Shaper, other",
     **{name: label for name, label, _ in CSA_TERMS + SHAPER_TERMS},
 }
 SOURCES = ["integrator1", "integrator2", "vref_buffer", "vbl_buffer", "vref_in", "mpz", "vbl"]
@@ -152,7 +152,7 @@ def group(powers, fragments, taken):
 def parameters(folder, temperature):
     """Every model parameter, read from the block runs in folder."""
     values, frequency, out, csa_out, time, pulse = blocks.read_channel(folder)
-    csa_values, csa_frequency, drive, d1, gate, csa_powers, feedback_powers = blocks.read_csa(folder)
+    csa_values, csa_frequency, drive, responses, devices, csa_powers, feedback_powers = blocks.read_csa(folder)
     shaper_values, shaper_frequency, shaper_powers = blocks.read_shaper(folder)
     if len(csa_frequency) != len(frequency) or not np.allclose(csa_frequency, frequency):
         raise ModelError("the CSA and channel runs have different frequency points")
@@ -174,36 +174,66 @@ def parameters(folder, temperature):
     G = drive["i(vout)"]
     Cin = float(np.median(np.imag(-drive["i(vin)"])[band] / omega[band]))
     Cfb = float(np.median(np.imag(-drive["i(vfin)"])[band] / omega[band]))
-    gm_d1 = G / d1
-    gm_in = float(np.median(np.abs(gm_d1[band])))
 
-    # M1 drain current noise from its share at out, read back through d1
-    taken = set()
-    m1_out, m1_names = group(csa_powers, ("xcsa.xm1_",), taken)
+    # Every CSA device as a current between two nets, seen at out (b) and at in (a)
+    zero = np.zeros_like(frequency, dtype=complex)
+
+    def response(net):
+        if net in responses:
+            return responses[net]
+        return {"in": (zero + 1, zero), "csaout": (zero, zero + 1)}.get(net, (zero, zero))
+
+    transfers, unassigned = {}, []
+    for name in csa_powers:
+        device = name.split(".")[2] if name.startswith(("n.xcsa.", "r.xcsa.")) else None
+        if device not in devices:
+            unassigned.append(name)
+            continue
+        (a_drain, b_drain), (a_source, b_source) = (response(net) for net in devices[device])
+        if np.all(b_drain == b_source):
+            unassigned.append(name)
+            continue
+        transfers[name] = (a_drain - a_source, b_drain - b_source)
+
+    def miller(name):
+        """Capacitance that the device's own current takes off CT by moving in through the CSA's capacitances."""
+        a, b = transfers[name]
+        return float(np.median(np.real(-G * a / (1j * omega * b))[band]))
+
+    series_weight = np.abs(out) ** 2 * omega ** 2
+    taken = set(unassigned)
+
+    # M1 drain current noise, read back through its response at d1
+    m1_names = [name for name in csa_powers if "xcsa.xm1_" in name and name in transfers]
     if not m1_names:
         raise ModelError("csa_noise.raw: no noise from M1")
+    taken.update(m1_names)
+    d1 = transfers[m1_names[0]][1]
+    S_id1 = sum(csa_powers[name] for name in m1_names) / np.abs(d1) ** 2
     gm1 = blocks.need(values, "m1_gm", where)
-    S_id1 = m1_out / np.abs(d1) ** 2
-    white1, flicker1 = fit_white_flicker(frequency, S_id1, np.abs(out) ** 2 * omega ** 2 / frequency)
+    white1, flicker1 = fit_white_flicker(frequency, S_id1, series_weight / frequency)
     m1 = {"gm": gm1, "ids": blocks.need(values, "m1_ids", where), "gamma": white1 / (4 * kT * gm1),
-          "kf": flicker1, "gm_in": gm_in}
+          "kf": flicker1, "gm_in": float(np.median(np.abs(G / d1)[band])), "miller": miller(m1_names[0])}
 
     # Other CSA devices, referred to in through the CSA's own transconductance
-    series_weight = np.abs(out) ** 2 * omega ** 2
     series = {}
     for name, _, fragments in CSA_TERMS:
-        density, names = group(csa_powers, fragments, taken)
+        names = [device for device in csa_powers if device not in taken and any(part in device for part in fragments)]
         if not names:
             raise ModelError(f"csa_noise.raw: no device of {name}")
-        white, flicker = fit_white_flicker(frequency, density / np.abs(G) ** 2, series_weight)
-        series[name] = {"white": white, "flicker": flicker, "current_at_out": float(np.median(density[band]))}
+        taken.update(names)
+        parts = []
+        for device in names:
+            white, flicker = fit_white_flicker(frequency, csa_powers[device] / np.abs(G) ** 2, series_weight)
+            parts.append({"white": white, "flicker": flicker, "miller": miller(device)})
+        series[name] = parts
 
-    # Gate resistor line, as a current at gco that reaches in both through Cc and through M6
-    rg_out, rg_names = group(csa_powers, ("xcsa.xrg",), taken)
+    # Gate resistor line: its current reaches in both through Cc and through M6, so it is kept as a spectrum
+    rg_names = [name for name in csa_powers if "xcsa.xrg" in name and name not in taken]
     if not rg_names:
         raise ModelError("csa_noise.raw: no gate resistor segments")
-    gate_current = rg_out / np.abs(gate["i(vout)"]) ** 2
-    rg = {"current": gate_current, "series": gate["i(vout)"] / G, "parallel": gate["i(vin)"]}
+    taken.update(rg_names)
+    rg = [(csa_powers[name] / np.abs(G) ** 2, G * transfers[name][0] / transfers[name][1]) for name in rg_names]
 
     # Feedback current, its noise from the feedback block alone
     mf_density, _ = group(feedback_powers, ("xfeedback.",), set())
@@ -223,7 +253,9 @@ def parameters(folder, temperature):
     return {
         "values": values, "kT": kT, "chain": chain, "weights": weights, "Cin": Cin, "Cf": Cfb,
         "m1": m1, "series": series, "rg": rg, "feedback": feedback, "shaper": shaper_terms, "detector": detector,
-        "unassigned_csa": sorted(set(csa_powers) - taken),
+        "unassigned_csa": sorted(unassigned),
+        "other_csa": [(csa_powers[name] / np.abs(G) ** 2, G * transfers[name][0] / transfers[name][1])
+                      for name in sorted(set(transfers) - taken)],
     }
 
 
@@ -240,13 +272,17 @@ def enc_terms(p, cdet):
 
     # Series: strip resistors against CDET alone, amplifier noise against CT
     terms = {name: 4 * kT * detector[name] * cdet ** 2 * w["series"] for name in ("rstrip", "rcable", "rinter")}
-    terms["m1"] = CT ** 2 / m1["gm_in"] ** 2 * (4 * kT * m1["gamma"] * m1["gm"] * w["series"] + m1["kf"] * w["flicker"])
-    for name, source in p["series"].items():
-        terms[name] = CT ** 2 * (source["white"] * w["series"] + source["flicker"] * w["flicker"])
+    terms["m1"] = ((CT - m1["miller"]) / m1["gm_in"]) ** 2 * (
+        4 * kT * m1["gamma"] * m1["gm"] * w["series"] + m1["kf"] * w["flicker"])
+    for name, parts in p["series"].items():
+        terms[name] = sum((CT - part["miller"]) ** 2 * (part["white"] * w["series"] + part["flicker"] * w["flicker"])
+                          for part in parts)
 
     # Gate resistor: its series and parallel parts come from one current, so they add as complex values
-    rg = p["rg"]
-    terms["rg"] = chain.variance(rg["current"] * np.abs(1j * omega * CT * rg["series"] + rg["parallel"]) ** 2)
+    def spectral(sources):
+        return sum(chain.variance(density * np.abs(1j * omega * CT + ratio) ** 2) for density, ratio in sources)
+    terms["rg"] = spectral(p["rg"])
+    terms["csa_other"] = spectral(p["other_csa"])
 
     # Parallel
     terms["mf"] = feedback["white"] * w["parallel"] + feedback["flicker"] * w["parallel_flicker"]
@@ -406,7 +442,7 @@ def evaluate(folder, corner, temperature, netlist):
         "sensitivities": baseline,
         "parameters": {
             "m1_gm_s": m1["gm"], "m1_ids_a": m1["ids"], "m1_gamma": m1["gamma"], "m1_kf_a2": m1["kf"],
-            "gm_in_s": m1["gm_in"], "cin_pf": p["Cin"] * 1e12, "cf_pf": p["Cf"] * 1e12,
+            "gm_in_s": m1["gm_in"], "m1_miller_pf": m1["miller"] * 1e12, "cin_pf": p["Cin"] * 1e12, "cf_pf": p["Cf"] * 1e12,
             "ct_pf": (CDET_BENCH + p["Cin"] + p["Cf"]) * 1e12, "tau_csa_ns": p["chain"].tau_csa * 1e9,
             "tau_ns": p["chain"].tau * 1e9, "feedback_current_na": p["feedback"]["current"] * 1e9,
             "Aw": p["weights"]["series"] * p["chain"].peaking, "Af": p["weights"]["flicker"],
