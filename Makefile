@@ -28,8 +28,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEM ?= xschem
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATIC_CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+MODEL_RUNS := build/signoff/bodrin.sim.model/spec/model
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: all netlists budget typ corners mc crossings records layout extract pex test check signoff pending clean
+.PHONY: all netlists budget typ corners mc model crossings records layout extract pex test check signoff pending clean
 
 all: typ
 
@@ -65,6 +69,11 @@ corners: $(foreach bench,$(BENCHES),$(addprefix corner-$(bench)-,$(CORNERS)))
 
 corner-%: extract
 	-$(SIGNOFF) sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/corners/$*
+
+# Python model against .noise at every corner, one corner at a time, then its tables
+model: layout extract $(VENV)/installed
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 1
+	$(PYTHON) -m bodrin.model report $(MODEL_RUNS)
 
 # mismatch, 30 fixed-seed samples at typical
 mc: $(addprefix mc-,$(MC_BENCHES))

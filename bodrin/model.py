@@ -261,6 +261,16 @@ def parameters(folder, temperature):
 
 # ENC sum
 
+def series_term(capacitance, white, flicker, weights):
+    """ENC² of a series voltage noise white + flicker/f (V²/Hz) against a capacitance."""
+    return capacitance ** 2 * (white * weights["series"] + flicker * weights["flicker"])
+
+
+def parallel_term(white, flicker, weights):
+    """ENC² of a parallel current noise white + flicker/f (A²/Hz)."""
+    return white * weights["parallel"] + flicker * weights["parallel_flicker"]
+
+
 def enc_terms(p, cdet):
     """ENC² of every term (C²) at detector capacitance cdet."""
     CT20 = CDET_BENCH + p["Cin"] + p["Cf"]
@@ -271,12 +281,10 @@ def enc_terms(p, cdet):
     omega = 2 * np.pi * chain.frequency
 
     # Series: strip resistors against CDET alone, amplifier noise against CT
-    terms = {name: 4 * kT * detector[name] * cdet ** 2 * w["series"] for name in ("rstrip", "rcable", "rinter")}
-    terms["m1"] = ((CT - m1["miller"]) / m1["gm_in"]) ** 2 * (
-        4 * kT * m1["gamma"] * m1["gm"] * w["series"] + m1["kf"] * w["flicker"])
+    terms = {name: series_term(cdet, 4 * kT * detector[name], 0.0, w) for name in ("rstrip", "rcable", "rinter")}
+    terms["m1"] = series_term((CT - m1["miller"]) / m1["gm_in"], 4 * kT * m1["gamma"] * m1["gm"], m1["kf"], w)
     for name, parts in p["series"].items():
-        terms[name] = sum((CT - part["miller"]) ** 2 * (part["white"] * w["series"] + part["flicker"] * w["flicker"])
-                          for part in parts)
+        terms[name] = sum(series_term(CT - part["miller"], part["white"], part["flicker"], w) for part in parts)
 
     # Gate resistor: its series and parallel parts come from one current, so they add as complex values
     def spectral(sources):
@@ -285,9 +293,9 @@ def enc_terms(p, cdet):
     terms["csa_other"] = spectral(p["other_csa"])
 
     # Parallel
-    terms["mf"] = feedback["white"] * w["parallel"] + feedback["flicker"] * w["parallel_flicker"]
-    terms["rbias"] = 4 * kT / detector["rbias"] * w["parallel"]
-    terms["leakage"] = 2 * q * detector["ileak"] * w["parallel"]
+    terms["mf"] = parallel_term(feedback["white"], feedback["flicker"], w)
+    terms["rbias"] = parallel_term(4 * kT / detector["rbias"], 0.0, w)
+    terms["leakage"] = parallel_term(2 * q * detector["ileak"], 0.0, w)
 
     # Shaper, already at out
     for name, density in p["shaper"].items():
