@@ -26,6 +26,7 @@ CDET_PF = [5, 10, 15, 20, 25, 30, 35, 40]
 CDET_BENCH = 20e-12
 PULSE_START = 100e-9
 GAIN_TARGET = 35.0
+CORNER_ORDER = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 BAND = (1e6, 10e6)
 
 # Kit mismatch coefficients, from sg13g2_moslv_mismatch.lib (delvto_mm, V·um, divided by
@@ -526,7 +527,8 @@ def load_results(folder):
     if not paths:
         raise ModelError(f"no CORNER/model.json under {folder}")
     results = {}
-    for path in paths:
+    for path in sorted(paths, key=lambda path: (CORNER_ORDER.index(path.parent.name)
+                                                 if path.parent.name in CORNER_ORDER else len(CORNER_ORDER), path)):
         try:
             result = json.loads(path.read_text())
             results[result["corner"]] = result
@@ -538,39 +540,48 @@ def load_results(folder):
 def report(folder):
     results = load_results(folder)
     corners = list(results)
-    column = lambda text: f"{text:>10}"
-    lines = [f"{'CDET (pF)':28}" + "".join(column(corner) for corner in corners)]
-    for index, cdet in enumerate(CDET_PF):
-        lines.append(f"{cdet:<28}" + "".join(column(f"{results[corner]['enc_e'][index]:.0f}") for corner in corners))
-    lines += ["", f"{'ENC at 20 pF (e-)':28}" + "".join(column(corner) for corner in corners)]
-    terms = sorted(results[corners[0]]["terms_e"], key=lambda name: -results[corners[0]]["terms_e"][name])
-    for name in terms:
-        lines.append(f"{LABELS.get(name, name):28}" + "".join(column(f"{results[corner]['terms_e'][name]:.0f}")
-                                                             for corner in corners))
-    rows = [("Model sum", "enc_model_e", ".1f"), (".noise", "enc_noise_e", ".1f"), ("Error (%)", "enc_error_pct", ".2f"),
-            ("Gain (mV/fC)", "gain_mv_fc", ".2f"), ("Peaking time (ns)", "peaking_ns", ".1f"),
-            ("Baseline sigma (mV)", "baseline_sigma_mv", ".2f")]
-    for label, key, style in rows:
-        lines.append(f"{label:28}" + "".join(column(f"{results[corner][key]:{style}}") for corner in corners))
-    lines += ["", f"{'Baseline sources':28}{'d out/d x':>12}{'sigma x':>12}{'sigma (mV)':>12}   at {corners[0]}"]
-    for name in SOURCES:
-        item = results[corners[0]]["sensitivities"][name]
-        unit = "nA" if name == "mpz" else "mV"
-        scale = 1e9 if name == "mpz" else 1e3
-        gain = item["gain"] / scale * 1e3
-        lines.append(f"{name:28}{gain:>9.3f} {'/nA' if name == 'mpz' else '   '}"
-                     f"{item['sigma_source'] * scale:>9.3f} {unit}{item['sigma_mv']:>12.3f}")
+
+    def table(title, rows):
+        lines = [f"{title:30}" + "".join(f"{corner:>10}" for corner in corners)]
+        for label, cells in rows:
+            lines.append(f"{label:30}" + "".join(f"{cell:>10}" for cell in cells))
+        return lines + [""]
+
+    def each(read, style):
+        return [format(read(results[corner]), style) for corner in corners]
+
+    first = results[corners[0]]["terms_e"]
+    lines = table("ENC (e-) against CDET (pF)", [
+        (f"{cdet:g}", each(lambda result, index=index: result["enc_e"][index], ".0f"))
+        for index, cdet in enumerate(CDET_PF)])
+    lines += table("ENC terms at 20 pF (e-)", [
+        (LABELS.get(name, name), each(lambda result, name=name: result["terms_e"][name], ".0f"))
+        for name in sorted(first, key=lambda name: -first[name])])
+    lines += table("Figures", [
+        ("ENC, model (e-)", each(lambda result: result["enc_model_e"], ".1f")),
+        ("ENC, .noise (e-)", each(lambda result: result["enc_noise_e"], ".1f")),
+        ("Model against .noise (%)", each(lambda result: result["enc_error_pct"], ".2f")),
+        ("Gain (mV/fC)", each(lambda result: result["gain_mv_fc"], ".2f")),
+        ("Peaking time (ns)", each(lambda result: result["peaking_ns"], ".1f")),
+        ("Baseline sigma (mV)", each(lambda result: result["baseline_sigma_mv"], ".2f"))])
+    lines += table("Baseline: d out / d source", [
+        (f"{name} ({'mV/nA' if name == 'mpz' else 'mV/mV'})",
+         each(lambda result, name=name: result["sensitivities"][name]["gain"] * (1e-6 if name == "mpz" else 1), ".3f"))
+        for name in SOURCES])
+    lines += table("Baseline: sigma at out (mV)", [
+        (f"{name}", each(lambda result, name=name: result["sensitivities"][name]["sigma_mv"], ".3f"))
+        for name in SOURCES])
 
     def figure(key):
         return {corner: results[corner][key] for corner in corners}
     gains = figure("gain_mv_fc")
-    lines += ["", "Worst corners:",
+    lines += ["Worst corners",
               f"  ENC at 20 pF, model: {worst(figure('enc_model_e'))}",
               f"  ENC at 20 pF, .noise: {worst(figure('enc_noise_e'))}",
-              f"  model against .noise: {worst(figure('enc_error_pct'))}",
-              f"  gain, farthest from {GAIN_TARGET:.0f} mV/fC: {worst(gains, lambda value: abs(value - GAIN_TARGET))}"
+              f"  Model against .noise: {worst(figure('enc_error_pct'))}",
+              f"  Gain, farthest from {GAIN_TARGET:g} mV/fC: {worst(gains, lambda value: abs(value - GAIN_TARGET))}"
               f" (spread {min(gains.values()):.2f} to {max(gains.values()):.2f} mV/fC)",
-              f"  baseline sigma: {worst(figure('baseline_sigma_mv'))}"]
+              f"  Baseline sigma: {worst(figure('baseline_sigma_mv'))}"]
     print("\n".join(lines))
     return 0
 
