@@ -15,7 +15,7 @@ SWEEP = "dec 20 1k 1g"
 SWEEP_POINTS = 121
 PRINT_LINE = re.compile(r"^\s*([\w.()\[\]@:#-]+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)|not available|simulation interrupted|singular matrix|"
-                     r"timestep too small|no such vector|measure.*failed", re.IGNORECASE)
+                     r"timestep too small|no such vector|measure.*failed|transient op started", re.IGNORECASE)
 
 # CSA nets that stay free in the CSA deck, because only the booster loops reach them
 FREE_NETS = ("b1", "b2")
@@ -34,8 +34,8 @@ OFFSETS = {
     "vref_in": ("channel", "bias", 2, "vmodelvref"),
     "vbl": ("channel", "bias", 3, "vmodelvbl"),
 }
-OFFSET_STEP = 1e-3
-PZ_SOURCE, PZ_STEP = "imodelpz", 1e-9
+OFFSET_STEP = 10e-3
+PZ_SOURCE, PZ_STEP = "imodelpz", 10e-9
 
 # Shaper devices whose gm sets how much of their mirror's mismatch reaches the input
 AMPLIFIERS = {
@@ -294,7 +294,7 @@ def channel_deck(header, netlist):
     m1 = [f"@n.xchannel.xcsa.xm1_{index}.nsg13_lv_pmos" for index in range(1, M1_COUNT + 1)]
     probes += [f"let m1_gm = {' + '.join(f'{name}[gm]' for name in m1)}",
                f"let m1_ids = {' + '.join(f'abs({name}[ids])' for name in m1)}",
-               "print m1_gm", "print m1_ids", "print v(out)"]
+               "print m1_gm", "print m1_ids", "let out_zero = v(out)", "print out_zero"]
 
     sources = {name: f"@v.xchannel{'' if cell == 'channel' else '.x' + cell}.{source}[dc]"
                for name, (cell, _, _, source) in OFFSETS.items()}
@@ -321,11 +321,8 @@ def channel_deck(header, netlist):
         "tran 0.1n 600n 0 0.2n",
         "wrdata channel_pulse.txt v(out)",
 
-        # Tighten the tolerance, because one millivolt of offset moves out by a few millivolts only
-        "option reltol=1e-6 vntol=1e-9",
-        "op",
-        "let out_zero = v(out)",
-        "print out_zero",
+        # Step each source by 10 mV or 10 nA, because the tighter tolerance that smaller steps
+        # need made the operating point fail at ss and cold
         *steps,
         f"echo {DONE}",
         ".endc",

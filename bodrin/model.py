@@ -20,7 +20,7 @@ from bodrin import blocks, shaper
 from bodrin.blocks import ModelError
 from bodrin.ekv import k, q
 from bodrin.merge import NetlistError, logical_lines, parse_device
-from bodrin.spice import parse_value
+from bodrin.spice import SimulationError, parse_value
 
 CDET_PF = [5, 10, 15, 20, 25, 30, 35, 40]
 CDET_BENCH = 20e-12
@@ -154,7 +154,7 @@ def parameters(folder, temperature):
     """Every model parameter, read from the block runs in folder."""
     values, frequency, out, csa_out, time, pulse = blocks.read_channel(folder)
     csa_values, csa_frequency, drive, responses, devices, csa_powers, feedback_powers = blocks.read_csa(folder)
-    shaper_values, shaper_frequency, shaper_powers = blocks.read_shaper(folder)
+    _, shaper_frequency, shaper_powers = blocks.read_shaper(folder)
     if len(csa_frequency) != len(frequency) or not np.allclose(csa_frequency, frequency):
         raise ModelError("the CSA and channel runs have different frequency points")
     if len(shaper_frequency) != len(frequency) or not np.allclose(shaper_frequency, frequency):
@@ -254,9 +254,10 @@ def parameters(folder, temperature):
     return {
         "values": values, "kT": kT, "chain": chain, "weights": weights, "Cin": Cin, "Cf": Cfb,
         "m1": m1, "series": series, "rg": rg, "feedback": feedback, "shaper": shaper_terms, "detector": detector,
-        "unassigned_csa": sorted(unassigned),
+        # Devices left over, and those whose noise leaves through their bulk, against CT alone
         "other_csa": [(csa_powers[name] / np.abs(G) ** 2, G * transfers[name][0] / transfers[name][1])
-                      for name in sorted(set(transfers) - taken)],
+                      for name in sorted(set(transfers) - taken)]
+                     + [(csa_powers[name] / np.abs(G) ** 2, 0.0) for name in sorted(unassigned)],
     }
 
 
@@ -457,7 +458,6 @@ def evaluate(folder, corner, temperature, netlist):
             "Aw": p["weights"]["series"] * p["chain"].peaking, "Af": p["weights"]["flicker"],
             "Ai": p["weights"]["parallel"] / p["chain"].peaking,
         },
-        "unassigned_csa_devices": p["unassigned_csa"],
     }
 
 
@@ -601,7 +601,7 @@ def main(argv=None):
         if arguments.command == "read":
             return read(arguments.folder)
         return report(arguments.folder)
-    except (ModelError, OSError, ValueError) as error:
+    except (ModelError, SimulationError, NetlistError, OSError, ValueError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
