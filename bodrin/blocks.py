@@ -1,6 +1,5 @@
 # Block decks of the model bench
 
-import math
 import re
 from pathlib import Path
 

@@ -298,3 +298,17 @@ Arrays in the merged netlist
 
 Baseline spread on the extracted netlist
   ``baseline`` with 30 samples gave σ = 4.52 mV at tt on the extracted CSA and feedback against 3.39 mV on the schematic. The two runs draw different random values for each device, because the netlists hold other devices in another order, so their samples are not paired, and the σ of 30 samples is itself uncertain by about 13 %. The difference has not been traced further. Both are within 8 mV.
+
+Channel model
+-------------
+
+The entries below were met while building the Python model and its ``model`` bench, on the extracted CSA and feedback.
+
+Model 18 % high on the input devices
+  With every CSA device referred to ``in`` as CT times its current at ``out`` over the CSA's transconductance, the model gave 733.7 e- at tt against 702.1 e- from ``.noise`` (4.5 %). M1 gave 399 e- against 339 e- and the NMOS input 199 e- against 169 e-, while the strip resistors, the bias resistor and the shaper's terms agreed within 1 e-. A current at ``d1`` also moves ``d1``, which reaches ``in`` through M1's gate-drain capacitance, so the noise current itself drives part of the input capacitance: 4.4 pF of the 9.1 pF at tt. An AC current into ``d1`` of the channel gave 1/1.178 of the model's transfer at every frequency from 30 kHz to 30 MHz. The CSA deck now puts an AC current on every inner net of the CSA, and each device is referred through its own response at ``in`` and at ``out``. The cascode M2, whose noise reaches ``in`` only through ``d1``, went from 39 to 78 e- (80 e- in ``.noise``), and the model from 4.5 % to 0.46 % at tt.
+
+Baseline sigma of 595 mV at ss and cold
+  The offset sensitivities were first read from 1 mV steps with the tolerance tightened to reltol = 1e-6. At ss_cold four of the stepped operating points failed every stepping method, ngspice fell back to a transient operating point, and ``out`` landed at 0.80 V instead of 0.26 V. Each source now steps by 10 mV (10 nA for the Mpz current) at the configuration's tolerance, and a log with a transient operating point fails the run.
+
+Model bench without the feedback layout
+  ``signoff sim signoff/bodrin.toml model`` gave no value at tt because ``build/layout/feedback.gds`` did not exist. ``make extract`` draws only ``csa``, while the configuration gives both drawn cells a layout. ``make model`` therefore depends on ``layout`` as well as ``extract``.
