@@ -226,7 +226,8 @@ def parameters(folder, temperature):
         parts = []
         for device in names:
             white, flicker = fit_white_flicker(frequency, csa_powers[device] / np.abs(G) ** 2, series_weight)
-            parts.append({"white": white, "flicker": flicker, "miller": miller(device)})
+            current = float(np.median((csa_powers[device] / np.abs(transfers[device][1]) ** 2)[band]))
+            parts.append({"white": white, "flicker": flicker, "miller": miller(device), "current": current})
         series[name] = parts
 
     # Gate resistor line: its current reaches in both through Cc and through M6, so it is kept as a spectrum
@@ -457,6 +458,8 @@ def evaluate(folder, corner, temperature, netlist):
             "tau_ns": p["chain"].tau * 1e9, "feedback_current_na": p["feedback"]["current"] * 1e9,
             "Aw": p["weights"]["series"] * p["chain"].peaking, "Af": p["weights"]["flicker"],
             "Ai": p["weights"]["parallel"] / p["chain"].peaking,
+            "noise_current_pa_rthz": {name: math.sqrt(sum(part["current"] for part in parts)) * 1e12
+                                      for name, parts in p["series"].items()},
         },
     }
 

@@ -35,11 +35,39 @@ The stretch row of 700 e- at typical is missed by 2.2 e- on the extracted netlis
 | Supply power (`power`) | ≤ 4 mW | 3.52 mW | tt only | 3.52 mW | met |
 | integrator1 phase margin (`loop_int`) | ≥ 60° | 77.7° | 74.2° at ff_hot | 74.2° | met |
 | integrator2 phase margin (`loop_int`) | ≥ 60° | 75.4° | 72.9° at ff_cold | 72.9° | met |
-| Model against .noise (`model`) | ≤ 15 % | | | | not built |
+| Model against .noise (`model`) | ≤ 15 % | 0.46 % | 0.77 % at ff_cold | | met |
 
 The project's own rows (start-up, vref disturbance and offset, loop gain at 5 MHz, booster margins, saturation margins and the mismatch rows) are listed with their figures in `doc/design_review.rst`. `loop_int` and `recovery` ran on the final netlists. `noise`, `startup` and `csa_dc` ran before the last change, a new compensation of the vref buffer, and the other extracted figures also before the NMOS input's gate resistor was shortened from 3.6 to 2.7 MΩ. The schematic column below the ENC table comes from one of the steps before these (the gate resistor as one rppd or as 3.6 MΩ of rhigh). The saturation margins are read from the schematic alone, because `signoff` does not probe devices in an extracted netlist. Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 
 The crossing corners (`make crossings`) are in `doc/design_review.rst`.
+
+## Channel model
+
+The Python model (`bodrin/model.py`) writes ENC² as the sum of series white, 1/f and parallel terms, each weighted by the transfer function of the whole chain from the strip current to `out`. Series terms scale with the square of CT, the detector capacitance plus the CSA's input capacitance and Cf, except the strip, cable and interconnect resistors, which see the detector capacitance alone. The gate resistor line of the NMOS input reaches `in` both through Cc and through M6, so it is kept as a spectrum. The shaper's op-amps, resistors and buffers, the bias cell and the Mpz copies are read at `out`.
+
+Every parameter comes from block simulations that the `model` bench makes at the same corner and in the same run, through the corner's model header and the netlist that `signoff` passes (the CSA extracted):
+
+| Deck | What the model takes from it |
+|---|---|
+| Channel, set up as the noise bench | Operating point, AC transfer from the strip current to `out` and `csaout`, height and peaking time of the 1 fC pulse, and the change of `out` for a step of each offset source |
+| CSA and feedback, held at the channel's levels | M1's gm and current, the CSA's input capacitance and transconductance, the noise of every CSA device with its response at `in` and at `out` (an AC current on each inner net), and Mf's current, gm/ID and noise |
+| Shaper, bias and Mpz copies, fed from a held `csaout` and `csabuf` | Noise of each device at `out` |
+| Channel `.noise`, as the noise bench | The reference ENC, for `enc_error_pct` only |
+
+M1's drain current noise is read back through its response at `d1` and fitted as 4kTγ·gm + Kf/f. The baseline σ sums the sensitivity of `out` to each source times that source's σ. Each σ follows from its devices' sizes and the kit's mismatch coefficients: threshold mismatch of the op-amp and buffer pairs and mirrors (the mirror referred by its gm over the pair's), M1 against its replica M1r for vref − in, Mf against the Mpz copies in weak inversion, and the rppd ratio of the vbl divider.
+
+`make model` runs the bench at the five corners (`signoff sim signoff/bodrin.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`) and then `python -m bodrin.model report build/signoff/bodrin.sim.model/spec/model`. The report prints ENC against CDET from 5 to 40 pF, the terms at 20 pF, the gain, the peaking time, the baseline σ with each source's sensitivity and share, and the worst corner of each figure. Each corner's run folder holds `model.json` with the same figures. The bench itself prints `enc_error_pct`, `enc_model_e`, `enc_noise_e`, `gain_mv_fc` and `baseline_sigma_mv`, and exits non-zero when a simulation fails or its output can't be read.
+
+| Model, extracted CSA | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ENC at 20 pF, model (e-) | 698.9 | 738.3 | 601.1 | 673.5 | 823.5 |
+| ENC at 20 pF, `.noise` (e-) | 702.1 | 742.1 | 603.1 | 678.7 | 829.5 |
+| `enc_error_pct` (limit 15 %) | 0.46 | 0.51 | 0.33 | 0.77 | 0.72 |
+| ENC at 5 / 40 pF, model (e-) | 330 / 1249 | 366 / 1305 | 297 / 1071 | 302 / 1216 | 377 / 1469 |
+| Gain, 1 fC (mV/fC) | 33.06 | 29.75 | 30.91 | 37.14 | 35.89 |
+| Baseline σ, model (mV) | 3.29 | 3.27 | 3.48 | 3.36 | 3.27 |
+
+The worst corners are ff_hot for ENC, ff_cold for the agreement, ss_hot for the gain (farthest from 35 mV/fC) and ss_cold for the baseline σ. The model's gain is the height of the 1 fC pulse of the noise set-up, so it reads lower than the `pulse` bench's 4 fC figure (29.75 against 30.6 mV/fC at ss_hot). The largest baseline sources are integrator2's offset (1.98 mV), integrator1's (1.68 mV) and the Mf to Mpz ratio (1.66 mV at tt). The model's 3.29 mV at tt compares with 4.52 mV from 30 mismatch samples on the extracted netlist and 3.39 mV on the schematic (`baseline`). The vref − in term leaves out the sink fingers that feed M1r, so it gives 0.26 mV of σ(vref − in) against 0.424 mV from `csa_dc`.
 
 ## Using it
 
@@ -51,6 +79,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 | `make check` | Runs the unit tests, builds the layouts and the merged CSA netlist, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. This is what CI runs. |
 | `make budget CDET=20p TPEAK=90n` | Fits the EKV model to the kit, prints the noise budget and the chosen input width, length and current, and writes `build/budget/budget.json`. |
 | `make corners` | Runs every bench at every corner. |
+| `make model` | Runs the `model` bench at the five corners and prints the model's tables and worst corners (see Channel model). |
 | `make mc` | Runs the mismatch benches with 30 fixed-seed samples at typical and prints each figure's mean, sigma and extreme samples. |
 | `make records` | Runs the leakage and supply records of `benches/records.toml` at tt and ff_hot, outside the sign-off. |
 | `make crossings` | Runs the channel benches once at the crossing corners of `benches/crossings.toml` (ff at 1.14 V and 85 °C, and each process corner with the opposite passive corner), outside the sign-off. |
@@ -66,7 +95,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, the `
 |---|---|
 | `cells/` | One SPICE subcircuit a block. Leaf cells: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`. Levels above: `integrator1`, `integrator2`, `channel`. |
 | `benches/` | One ngspice testbench a figure group, the detector model and the noise-contributor ranking. |
-| `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search), the finger merging of extracted netlists and the mismatch statistics. |
+| `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search), the channel model and its block decks, the finger merging of extracted netlists and the mismatch statistics. |
 | `layout/` | The Magic scripts that draw `csa` and `feedback`, and the configuration for Magic's own extraction of them. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
 | `tests/` | Unit tests and their input cases, and the planted faults that the sign-off must catch. |
