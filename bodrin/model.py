@@ -133,6 +133,8 @@ def pulse_peak(time, out):
 
 def fit_white_flicker(frequency, density, weight):
     """Least-squares a + b/f against a density, each point weighted by its share of the ENC integral."""
+    if not np.all(density > 0):
+        raise ModelError("a noise density to fit is zero or negative")
     share = weight * frequency
     design = np.stack([np.ones_like(frequency), 1 / frequency], axis=1) / density[:, None]
     scale = np.sqrt(share / share.max())
