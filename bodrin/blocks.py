@@ -284,7 +284,7 @@ def channel_deck(header, netlist):
     above = add_to_subckt("\n".join(above), "channel", [f"{PZ_SOURCE} d csaout dc 0"]).splitlines()
     bench = detector_bench()
 
-    # every csa port, and the nodes that the feedback and shaper decks hold
+    # Print every csa port and the nodes that the feedback and shaper decks hold
     nets = sorted(set(csa_nets()) - {"vdd", "vss"} | {"d", "vgf", "vref", "vbl", "nbias"})
     nodes = [node(net) for net in nets]
     probes = [f"print v({node})" for node in nodes] + [f"print {probe}" for probe in DETECTOR.values()]
@@ -393,7 +393,7 @@ def csa_deck(header, cells, values):
         "hsense sense 0 vout 1",
         *[f"vhold_{net} {net} 0 dc {level(values, net):.9g}" for net in held],
 
-        # feedback alone, its Mf current sensed at in
+        # Hold the feedback alone and sense its Mf current at in
         "Xfeedback fin fout fpz fvgf 0 feedback",
         f"vfin fin 0 dc {level(values, 'in'):.9g} ac 0",
         f"vfout fout 0 dc {level(values, 'csaout'):.9g}",

@@ -166,19 +166,19 @@ def parameters(folder, temperature):
     omega = 2 * np.pi * frequency
     band = (frequency >= BAND[0]) & (frequency <= BAND[1])
 
-    # Chain from the strip current, height of the 1 fC pulse
+    # Read the chain from the strip current and the height of the 1 fC pulse
     height, peaking = pulse_peak(time, pulse)
     tau_csa = csa_pole(frequency, csa_out)
     tau = shaper.shaper_for_peaking(peaking, tau_csa, 2, 10e-9, 1e-9).tau
     chain = Chain(frequency, out, height / 1e-15, peaking, tau_csa, tau)
     weights = chain.weights()
 
-    # CSA input transconductance and capacitance, out held
+    # Take the CSA's input transconductance and capacitance with out held
     G = drive["i(vout)"]
     Cin = float(np.median(np.imag(-drive["i(vin)"])[band] / omega[band]))
     Cfb = float(np.median(np.imag(-drive["i(vfin)"])[band] / omega[band]))
 
-    # Every CSA device as a current between two nets, seen at out (b) and at in (a)
+    # Treat every CSA device as a current between two nets, seen at out (b) and at in (a)
     zero = np.zeros_like(frequency, dtype=complex)
 
     def response(net):
@@ -206,7 +206,7 @@ def parameters(folder, temperature):
     series_weight = np.abs(out) ** 2 * omega ** 2
     taken = set(unassigned)
 
-    # M1 drain current noise, read back through its response at d1
+    # Read M1's drain current noise back through its response at d1
     m1_names = [name for name in csa_powers if "xcsa.xm1_" in name and name in transfers]
     if not m1_names:
         raise ModelError("csa_noise.raw: no noise from M1")
@@ -218,7 +218,7 @@ def parameters(folder, temperature):
     m1 = {"gm": gm1, "ids": blocks.need(values, "m1_ids", where), "gamma": white1 / (4 * kT * gm1),
           "kf": flicker1, "gm_in": float(np.median(np.abs(G / d1)[band])), "miller": miller(m1_names[0])}
 
-    # Other CSA devices, referred to in through the CSA's own transconductance
+    # Refer the other CSA devices to in through the CSA's own transconductance
     series = {}
     for name, _, fragments in CSA_TERMS:
         names = [device for device in csa_powers if device not in taken and any(part in device for part in fragments)]
@@ -232,14 +232,14 @@ def parameters(folder, temperature):
             parts.append({"white": white, "flicker": flicker, "miller": miller(device), "current": current})
         series[name] = parts
 
-    # Gate resistor line: its current reaches in both through Cc and through M6, so it is kept as a spectrum
+    # Keep the gate resistor line as a spectrum, because its current reaches in both through Cc and through M6
     rg_names = [name for name in csa_powers if "xcsa.xrg" in name and name not in taken]
     if not rg_names:
         raise ModelError("csa_noise.raw: no gate resistor segments")
     taken.update(rg_names)
     rg = [(csa_powers[name] / np.abs(G) ** 2, G * transfers[name][0] / transfers[name][1]) for name in rg_names]
 
-    # Feedback current, its noise from the feedback block alone
+    # Read the feedback current and its noise from the feedback block alone
     mf_density, _ = group(feedback_powers, ("xfeedback.",), set())
     mf_white, mf_flicker = fit_white_flicker(frequency, mf_density, np.abs(out) ** 2)
     current = abs(blocks.need(csa_values, "feedback_current", "model_csa.log"))
@@ -247,7 +247,7 @@ def parameters(folder, temperature):
     feedback = {"current": current, "gm_over_id": math.log(current_up / current) / 1e-3,
                 "white": mf_white, "flicker": mf_flicker}
 
-    # Shaper noise at out
+    # Group the shaper's noise at out
     shaper_taken, shaper_terms = set(), {}
     for name, _, fragments in SHAPER_TERMS:
         shaper_terms[name], _ = group(shaper_powers, fragments, shaper_taken)
@@ -285,24 +285,24 @@ def enc_terms(p, cdet):
     kT, m1, detector, feedback = p["kT"], p["m1"], p["detector"], p["feedback"]
     omega = 2 * np.pi * chain.frequency
 
-    # Series: strip resistors against CDET alone, amplifier noise against CT
+    # Sum the series terms, the strip resistors against CDET alone and the amplifier against CT
     terms = {name: series_term(cdet, 4 * kT * detector[name], 0.0, w) for name in ("rstrip", "rcable", "rinter")}
     terms["m1"] = series_term((CT - m1["miller"]) / m1["gm_in"], 4 * kT * m1["gamma"] * m1["gm"], m1["kf"], w)
     for name, parts in p["series"].items():
         terms[name] = sum(series_term(CT - part["miller"], part["white"], part["flicker"], w) for part in parts)
 
-    # Gate resistor: its series and parallel parts come from one current, so they add as complex values
+    # Add the gate resistor's series and parallel parts as complex values, because they come from one current
     def spectral(sources):
         return sum(chain.variance(density * np.abs(1j * omega * CT + ratio) ** 2) for density, ratio in sources)
     terms["rg"] = spectral(p["rg"])
     terms["csa_other"] = spectral(p["other_csa"])
 
-    # Parallel
+    # Sum the parallel terms
     terms["mf"] = parallel_term(feedback["white"], feedback["flicker"], w)
     terms["rbias"] = parallel_term(4 * kT / detector["rbias"], 0.0, w)
     terms["leakage"] = parallel_term(2 * q * detector["ileak"], 0.0, w)
 
-    # Shaper, already at out
+    # Add the shaper's terms, already at out
     for name, density in p["shaper"].items():
         terms[name] = chain.output_variance(density)
     return terms
@@ -372,7 +372,7 @@ def source_sigmas(netlist, p):
               for name, cell in (("integrator1", "opamp"), ("integrator2", "opamp"),
                                  ("vref_buffer", "refbuffer"), ("vbl_buffer", "buffer"))}
 
-    # vbl's level-shifting followers add their own thresholds to the buffer's offset
+    # Add the thresholds of vbl's level-shifting followers to the buffer's offset
     above = [line for line in blocks.levels_above()]
     followers = [parse_device(line) for line in logical_lines("\n".join(above))
                  if line.split()[:1] and line.split()[0].lower() in ("xfollow1", "xfollow2")]
@@ -381,12 +381,12 @@ def source_sigmas(netlist, p):
     follower = VTH_MISMATCH["pmos"] / math.sqrt(area_um2(followers[0]))
     sigmas["vbl_buffer"] = math.sqrt(sigmas["vbl_buffer"] ** 2 + 2 * follower ** 2)
 
-    # vref - in: M1 against its replica M1r; the sink fingers that feed M1r are left out
+    # Match M1 against its replica M1r for vref - in, leaving out the sink fingers that feed M1r
     m1 = vth_sigma(netlist, "csa", lambda device: device.name.lower().startswith("xm1_"))
     m1r = vth_sigma(netlist, "bias", lambda device: device.name.lower().startswith("xm1r_"))
     sigmas["vref_in"] = math.hypot(m1, m1r)
 
-    # Mf to Mpz: current ratio error in weak inversion, as a current into d
+    # Turn the Mf to Mpz ratio error in weak inversion into a current at d
     feedback_devices = [device for device in devices(netlist, "feedback")
                         if "nmos" in device.model.lower() and device.nodes[1].lower() == "vgf"]
     mf = [device for device in feedback_devices if "in" in [node.lower() for node in device.nodes]]
@@ -397,7 +397,7 @@ def source_sigmas(netlist, p):
         VTH_MISMATCH["nmos"] ** 2 / area_um2(mf[0]) + VTH_MISMATCH["nmos"] ** 2 / area_um2(mpz[0]) / len(mpz))
     sigmas["mpz"] = len(mpz) * feedback["current"] * ratio
 
-    # vbl: ratio of the rppd divider in the bias cell
+    # Take vbl's error from the ratio of the rppd divider in the bias cell
     divider = [device for device in devices(netlist, "bias") if device.name.lower().startswith("xrvbl")]
     top = sum(1 for device in divider if int(device.name[5:]) <= divider_tap(divider))
     bottom = len(divider) - top
