@@ -239,7 +239,8 @@ def add_to_subckt(text, cell, lines):
 
 
 def levels_above():
-    return [line for name in ("integrator1", "integrator2", "channel") for line in inline(ROOT / "cells" / f"{name}.spice")]
+    cells = ("integrator1", "integrator2", "channel")
+    return [line for name in cells for line in inline(ROOT / "cells" / f"{name}.spice")]
 
 
 def csa_nets():
@@ -459,16 +460,15 @@ def read_csa(folder):
 # Shaper, bias and pole-zero copies, from a held CSA output
 
 def shaper_deck(header, netlist, values):
-    ports, body = subckt_lines(levels_above(), "channel")
-    above = [line for line in levels_above()]
+    above = levels_above()
+    _, body = subckt_lines(above, "channel")
     top = []
     for line in body:
         words = line.split()
         if words[-1].lower() == "csa":
             continue
         top.append(" ".join("0" if word.lower() == "vss" else word for word in words))
-    bench = [line for line in detector_bench() if not line.lower().startswith("xchannel") and not line.lower().startswith("xdet")
-             and not line.lower().startswith(".nodeset")]
+    bench = [line for line in detector_bench() if not line.lower().startswith(("xchannel", "xdet", ".nodeset"))]
     return header_lines("model shaper", header, netlist) + above + bench + top + [
         "Vdd vdd 0 {vdd}",
         f"vmodelin in 0 dc {level(values, 'in'):.9g}",

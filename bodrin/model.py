@@ -373,8 +373,7 @@ def source_sigmas(netlist, p):
                                  ("vref_buffer", "refbuffer"), ("vbl_buffer", "buffer"))}
 
     # Add the thresholds of vbl's level-shifting followers to the buffer's offset
-    above = [line for line in blocks.levels_above()]
-    followers = [parse_device(line) for line in logical_lines("\n".join(above))
+    followers = [parse_device(line) for line in logical_lines("\n".join(blocks.levels_above()))
                  if line.split()[:1] and line.split()[0].lower() in ("xfollow1", "xfollow2")]
     if len(followers) != 2:
         raise ModelError("integrator2 has no pair of vbl followers")
@@ -437,8 +436,8 @@ def evaluate(folder, corner, temperature, netlist):
 
     gains = sensitivities(p)
     sigmas = source_sigmas(netlist, p)
-    baseline = {name: {"gain": gains[name], "sigma_source": sigmas[name], "sigma_mv": abs(gains[name]) * sigmas[name] * 1e3}
-                for name in SOURCES}
+    baseline = {name: {"gain": gains[name], "sigma_source": sigmas[name],
+                       "sigma_mv": abs(gains[name]) * sigmas[name] * 1e3} for name in SOURCES}
     m1 = p["m1"]
     return {
         "corner": corner,
@@ -455,7 +454,8 @@ def evaluate(folder, corner, temperature, netlist):
         "sensitivities": baseline,
         "parameters": {
             "m1_gm_s": m1["gm"], "m1_ids_a": m1["ids"], "m1_gamma": m1["gamma"], "m1_kf_a2": m1["kf"],
-            "gm_in_s": m1["gm_in"], "m1_miller_pf": m1["miller"] * 1e12, "cin_pf": p["Cin"] * 1e12, "cf_pf": p["Cf"] * 1e12,
+            "gm_in_s": m1["gm_in"], "m1_miller_pf": m1["miller"] * 1e12,
+            "cin_pf": p["Cin"] * 1e12, "cf_pf": p["Cf"] * 1e12,
             "ct_pf": (CDET_BENCH + p["Cin"] + p["Cf"]) * 1e12, "tau_csa_ns": p["chain"].tau_csa * 1e9,
             "tau_ns": p["chain"].tau * 1e9, "feedback_current_na": p["feedback"]["current"] * 1e9,
             "Aw": p["weights"]["series"] * p["chain"].peaking, "Af": p["weights"]["flicker"],
