@@ -1,6 +1,8 @@
 # Block decks of the model bench
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -53,17 +55,32 @@ class ModelError(RuntimeError):
 
 # Run and check
 
-def run_deck(folder, name, lines, timeout=900):
-    """Write one deck, run it in folder and return its checked log."""
-    folder = Path(folder)
+def prepare(folder):
+    """Write the kit's start-up file once, before any deck of the folder runs."""
     _, osdi = spice.kit_models()
-    spice.write_spiceinit(folder, osdi)
+    spice.write_spiceinit(Path(folder), osdi)
+
+
+def run_deck(folder, name, lines, timeout=900):
+    """Write one deck, run it in folder and return its checked log, which is kept as NAME.log."""
+    folder = Path(folder)
+    if not (folder / ".spiceinit").is_file():
+        raise ModelError(f"{folder}: no .spiceinit for the kit's models")
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise ModelError("ngspice not found on PATH")
     try:
-        log = spice.run_ngspice(folder, f"{name}.sp", timeout=timeout)
-    except spice.SimulationError as error:
-        raise ModelError(f"{name}: {error}") from None
+        result = subprocess.run([executable, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice timed out after {timeout} s") from None
+    log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        errors = [line.strip() for line in log.splitlines() if "error" in line.lower()]
+        raise ModelError(f"{name}: ngspice exited with code {result.returncode}"
+                         + (f": {' '.join(errors[:2])}" if errors else "") + f"; see {name}.log")
     return check_log(log, f"{name}.log")
 
 

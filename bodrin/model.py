@@ -485,6 +485,7 @@ def bench():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     corner, temperature = environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
+    blocks.prepare(folder)
     (folder / "run.json").write_text(json.dumps({"corner": corner, "temperature_c": temperature,
                                                  "netlist": netlist}) + "\n")
 

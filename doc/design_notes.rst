@@ -312,3 +312,6 @@ Baseline sigma of 595 mV at ss and cold
 
 Model bench without the feedback layout
   ``signoff sim signoff/bodrin.toml model`` gave no value at tt because ``build/layout/feedback.gds`` did not exist. ``make extract`` draws only ``csa``, while the configuration gives both drawn cells a layout. ``make model`` therefore depends on ``layout`` as well as ``extract``.
+
+CSA deck failing beside the shaper deck
+  In one ``make model`` run the CSA deck stopped at ss_cold with "Error on line 2054", while the same deck ran cleanly when started alone in that folder. The bench runs two decks at a time in one folder, and each run rewrote the folder's ``.spiceinit`` as it started, so one ngspice could read the kit's start-up file half written. The bench now writes ``.spiceinit`` once before any deck starts, and each deck keeps its own log instead of a shared ``ngspice.log``.
