@@ -67,7 +67,7 @@ M1's drain current noise is read back through its response at `d1` and fitted as
 | Gain, 1 fC (mV/fC) | 33.06 | 29.75 | 30.91 | 37.14 | 35.89 |
 | Baseline σ, model (mV) | 3.29 | 3.27 | 3.48 | 3.36 | 3.27 |
 
-The worst corners are ff_hot for ENC, ff_cold for the agreement, ss_hot for the gain (farthest from 35 mV/fC) and ss_cold for the baseline σ. The model's gain is the height of the 1 fC pulse of the noise set-up, so it reads lower than the `pulse` bench's 4 fC figure (29.75 against 30.6 mV/fC at ss_hot). The largest baseline sources are integrator2's offset (1.98 mV), integrator1's (1.68 mV) and the Mf to Mpz ratio (1.66 mV at tt). The model's 3.29 mV at tt compares with 4.52 mV from 30 mismatch samples on the extracted netlist and 3.39 mV on the schematic (`baseline`). The vref − in term leaves out the sink fingers that feed M1r, so it gives 0.26 mV of σ(vref − in) against 0.424 mV from `csa_dc`.
+The CDET sweep was checked once at tt outside the bench, with the strip capacitance of the noise set-up altered to 5 and 40 pF: `.noise` gave 332.7 and 1250.4 e- against the model's 330 and 1249 e-. The worst corners are ff_hot for ENC, ff_cold for the agreement, ss_hot for the gain (farthest from 35 mV/fC) and ss_cold for the baseline σ. The model's gain is the height of the 1 fC pulse of the noise set-up, so it reads lower than the `pulse` bench's 4 fC figure (29.75 against 30.6 mV/fC at ss_hot). The largest baseline sources are integrator2's offset (1.98 mV), integrator1's (1.68 mV) and the Mf to Mpz ratio (1.66 mV at tt). The model's 3.29 mV at tt compares with 4.52 mV from 30 mismatch samples on the extracted netlist and 3.39 mV on the schematic (`baseline`). The vref − in term leaves out the sink fingers that feed M1r, so it gives 0.26 mV of σ(vref − in) against 0.424 mV from `csa_dc`.
 
 ## Using it
 
