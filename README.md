@@ -35,7 +35,7 @@ The stretch row of 700 e- at typical is missed by 2.2 e- on the extracted netlis
 | Supply power (`power`) | ≤ 4 mW | 3.52 mW | tt only | 3.52 mW | met |
 | integrator1 phase margin (`loop_int`) | ≥ 60° | 77.7° | 74.2° at ff_hot | 74.2° | met |
 | integrator2 phase margin (`loop_int`) | ≥ 60° | 75.4° | 72.9° at ff_cold | 72.9° | met |
-| Model against .noise (`model`) | ≤ 15 % | 0.46 % | 0.77 % at ff_cold | | met |
+| Model against .noise (`model`) | ≤ 15 % | 0.46 % | 0.77 % at ff_cold | 0.33 % at tt, the only corner run | met |
 
 The project's own rows (start-up, vref disturbance and offset, loop gain at 5 MHz, booster margins, saturation margins and the mismatch rows) are listed with their figures in `doc/design_review.rst`. `loop_int` and `recovery` ran on the final netlists. `noise`, `startup` and `csa_dc` ran before the last change, a new compensation of the vref buffer, and the other extracted figures also before the NMOS input's gate resistor was shortened from 3.6 to 2.7 MΩ. The schematic column below the ENC table comes from one of the steps before these (the gate resistor as one rppd or as 3.6 MΩ of rhigh). The saturation margins are read from the schematic alone, because `signoff` does not probe devices in an extracted netlist. Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 
