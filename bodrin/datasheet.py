@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from bodrin.mcstats import read_figures  # noqa: E402
+from bodrin.model import LABELS  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 CORNER_LABELS = {
@@ -151,6 +152,16 @@ def read_areas(path):
     return areas
 
 
+def read_verdict(run):
+    """Version and verdict of the sign-off run, from its report."""
+    path = run / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        return report["version"], report["verdict"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: no version and verdict ({error})") from None
+
+
 def read_pending(path):
     rows = []
     for line in path.read_text().splitlines():
@@ -169,11 +180,11 @@ def save(figure_, path, about):
     print(f"datasheet: wrote {path}")
 
 
-def finish(figure_, axes, xlabel, ylabel, path, about):
+def finish(figure_, axes, xlabel, ylabel, path, about, legend="best"):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=3 if len(axes.get_lines()) > 6 else 1)
+    axes.legend(fontsize=7, ncol=3 if len(axes.get_lines()) > 6 else 1, loc=legend)
     save(figure_, path, about)
 
 
@@ -245,7 +256,7 @@ def plot_enc(model_curves, points, path):
     axes.plot([c for c, _ in points], [e for _, e in points], "ko", label="transistors, .noise, tt")
     axes.axhline(900, color="tab:red", linestyle="--", linewidth=0.8, label="limit at 20 pF")
     finish(figure_, axes, "Detector capacitance (pF)", "ENC (e- rms)", path,
-           "ENC against detector capacitance, model and noise bench")
+           "ENC against detector capacitance, model and noise bench", legend="lower right")
 
 
 # Tables
@@ -355,6 +366,15 @@ def figure_from(folder, bench, corner, name):
 MODEL_KEYS = ("cdet_pf", "enc_e", "enc_model_e", "enc_noise_e", "terms_e", "gain_mv_fc", "baseline_sigma_mv",
               "sensitivities")
 MODEL_TABLE_PF = (5.0, 10.0, 20.0, 30.0, 40.0)
+SOURCE_LABELS = {
+    "integrator1": "integrator1 op-amp offset",
+    "integrator2": "integrator2 op-amp offset",
+    "vref_buffer": "vref buffer offset",
+    "vbl_buffer": "vbl buffer and follower offset",
+    "vref_in": "vref − in, M1 against its replica",
+    "mpz": "Mf against the Mpz copies",
+    "vbl": "vbl divider ratio",
+}
 
 
 def model_results(run):
@@ -408,7 +428,7 @@ def model_section(model, curves):
               "| Term | " + " | ".join(model) + " |", "|---|" + "---|" * len(model)]
     for name in order:
         cells = [f"{tables['terms_e'].get(name, float('nan')):.0f}" for tables in model.values()]
-        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines.append(f"| {LABELS.get(name, name)} | " + " | ".join(cells) + " |")
 
     # gain and baseline
     gains = {corner: tables["gain_mv_fc"] for corner, tables in model.items()}
@@ -423,7 +443,7 @@ def model_section(model, curves):
               "between Mf and the Mpz copies) and its sigma (V, or A):", "",
               "| Source | Sensitivity | Sigma of the source | Sigma at out (mV) |", "|---|---|---|---|"]
     for name, source in sources.items():
-        lines.append(f"| {name} | {source['gain']:.4g} | {source['sigma_source']:.3g} | {source['sigma_mv']:.2f} |")
+        lines.append(f"| {SOURCE_LABELS.get(name, name)} | {source['gain']:.4g} | {source['sigma_source']:.3g} | {source['sigma_mv']:.2f} |")
     return "\n".join(lines)
 
 
@@ -464,8 +484,10 @@ supply branch.
 
 ## Performance
 
-The specification table of the sign-off run (its `spec/table.md`). Where lists the corner of the worst figure,
-and Least and Greatest span every corner.
+The specification table of the sign-off run (its `spec/table.md`, signoff {version}, verdict SIGNOFF
+{verdict}). Where lists the corner of the worst figure, and Least and Greatest span every corner. The Status
+column is the sign-off tool's wording for this configuration, in which the CSA core and its feedback are
+nevertheless simulated extracted. Rows that are not measured or missed are in the open items below.
 
 {table}
 
@@ -564,6 +586,7 @@ def write(sources, doc):
     plots = doc / "datasheet"
     plots.mkdir(parents=True, exist_ok=True)
     table = read_table(run / "spec" / "table.md")
+    version, verdict = read_verdict(run)
     read_values(run / "spec" / "values.csv")
     pending = read_pending(sources.pending)
 
@@ -591,7 +614,7 @@ def write(sources, doc):
         pins=pin_table(run),
         power=power_table(sources.records),
         power_tt=figure(run, "power", "tt", "power_mw"),
-        table=table,
+        table=table, version=version, verdict=verdict,
         enc_points=", ".join(f"{enc:.0f} e- at {cdet:.0f} pF" for cdet, enc in points),
         baseline_mean=baseline.mean(), baseline_sigma=baseline.std(ddof=1), baseline_count=len(baseline),
         model=model_section(model, curves),

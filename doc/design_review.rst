@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit existed, by reading and hand calculation from three sides: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added case C1. Each finding below was fixed in the plan or in the circuit and is covered by a bench that runs in ``signoff run``, except D9 and D10, which concern the build and the benches, and D11 and D12, which are recorded outside the sign-off and not repaired yet. A third reading, of the landed channel in simulation, added cases D1 to D12. The results are from ``signoff sim signoff/bodrin.toml BENCH --corner CORNER`` at the five corners, with ``csa`` and ``feedback`` extracted from their layouts (``make layout extract``) and every other block on its schematic. Where a figure comes from the schematic alone, it says so. ``loop_int`` and ``recovery`` were run on the final netlists. ``noise``, ``startup`` and ``csa_dc`` were run before the last change, a new compensation of the vref buffer (design notes), and the other benches also before the NMOS input's gate resistor was shortened from 3.6 to 2.7 MΩ, a change that moves the signal only below 10 kHz. They were not rerun.
+The channel plan was reviewed before any circuit existed, by reading and hand calculation from three sides: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added case C1. Each finding below was fixed in the plan or in the circuit and is covered by a bench that runs in ``signoff run``, except D9 and D10, which concern the build and the benches, and D11 and D12, which are recorded outside the sign-off and not repaired yet. A third reading, of the landed channel in simulation, added cases D1 to D12. The results are from ``signoff sim signoff/bodrin.toml BENCH --corner CORNER`` at the five corners, with ``csa`` and ``feedback`` extracted from their layouts (``make layout extract``) and every other block on its schematic. Where a figure comes from the schematic alone, it says so. ``loop_int`` and ``recovery`` were run on the final netlists. ``noise``, ``startup`` and ``csa_dc`` were run before the last change, a new compensation of the vref buffer (design notes), and the other benches also before the NMOS input's gate resistor was shortened from 3.6 to 2.7 MΩ, a change that moves the signal only below 10 kHz. They were not rerun for this table. The datasheet gives every row again from one later ``signoff run`` on the final netlists.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The channel plan was reviewed before any circuit existed, by reading and hand ca
      - The CR-RC² weights 0.85 and 0.64 hold for the filter's own peaking time, not for the 90 ns measured with the CSA pole and the pulse.
      - Erodes ENC margin
      - ``make budget`` computes the weights from the whole chain's transfer function.
-     - The unit test of white series noise through an ideal CR-RC² returns 0.853. The budget's weights at 90 ns are Aw = 0.971 and Ai = 0.536.
+     - The unit tests of white series noise through an ideal CR-RC² (budget and model) return 0.853. The budget's weights at 90 ns are Aw = 0.971 and Ai = 0.536. The ``model`` bench, with weights from the channel's own transfer function, agrees with ``.noise`` within 0.33 to 0.77 % over the corners (``model_agreement``, ``signoff run signoff/bodrin.toml``).
    * - R7
      - From 0 V the input charges through Mf reversed and the 1.5 MΩ resistor for 70 to 105 µs, so a short transient reads a railed baseline, and 30 long samples would take hours.
      - Wrong baseline figure, CI time

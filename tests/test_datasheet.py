@@ -36,3 +36,14 @@ def test_charge_lines_are_read_in_order(tmp_path):
     charges, heights = datasheet.charge_heights(log)
     assert list(charges) == [15.0, 0.5, 4.0]
     assert list(heights) == [480.0, 16.4, 130.0]
+
+
+# Check that a model table without its CDET sweep is refused
+def test_model_table_without_sweep_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("enc_error_pct = 0.5\n")
+        (folder / "model.json").write_text('{"enc_model_e": 700, "enc_noise_e": 702}\n')
+    with pytest.raises(datasheet.DatasheetError, match="has no cdet_pf"):
+        datasheet.model_results(tmp_path)

@@ -1,4 +1,4 @@
-"""Channel model: ENC weights, spectrum fits, worst corners and unreadable runs."""
+# Channel model
 
 import math
 import os
