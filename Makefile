@@ -9,7 +9,7 @@ TPEAK ?= 90n
 
 BLOCK_BENCHES := csa_dc csa_op bias_dc opamp_ac loop_csa loop_int shaper_dc
 CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
-BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES)
+BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES) model
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MC_BENCHES := baseline opamp_ac csa_dc recovery
 MC_FIGURES_baseline := baseline_mv
@@ -115,7 +115,7 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) doc/layout_png.py
 
 # Magic's extraction, one transistor a finger, then one device for each set of parallel fingers
-extract: netlists $(foreach cell,$(MERGED_CELLS),build/merged/$(cell).spice)
+extract: layout netlists $(foreach cell,$(MERGED_CELLS),build/merged/$(cell).spice)
 
 # Keep Magic's netlist beside the merged one for reading
 .PRECIOUS: build/magic/%.spice
