@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bodrin import spice
+from bodrin import noise_raw, spice
 from bodrin.merge import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,33 +164,18 @@ def read_raw(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path.name}: simulator output missing")
-    lines = path.read_text().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:")
-        values = lines.index("Values:")
-    except (StopIteration, ValueError):
-        raise ModelError(f"{path.name}: not an ASCII raw file") from None
-    names = [line.split()[1] for line in lines[start + 1:start + 1 + count] if len(line.split()) >= 3]
-    if len(names) != count:
-        raise ModelError(f"{path.name}: unreadable variable list")
-    tokens = " ".join(lines[values + 1:]).split()
-    if points < SWEEP_POINTS or len(tokens) != points * (count + 1):
-        raise ModelError(f"{path.name}: truncated, {len(tokens)} numbers for {points} points of {count}")
-    table = np.array([number(text, path.name) for index, text in enumerate(tokens) if index % (count + 1)])
-    table = table.reshape(points, count)
-    spectra = dict(zip(names, table.T))
-    if "frequency" not in spectra or "onoise_spectrum" not in spectra:
-        raise ModelError(f"{path.name}: no output noise spectrum")
-    return spectra.pop("frequency"), spectra
+        frequency, spectra = noise_raw.read_spectra(path)
+    except ValueError as error:
+        raise ModelError(f"{path.name}: {error}") from None
+    if len(frequency) < SWEEP_POINTS:
+        raise ModelError(f"{path.name}: truncated, {len(frequency)} points")
+    return np.array(frequency), {name: np.array(values) for name, values in spectra.items()}
 
 
 def device_powers(spectra):
     """Output noise power density of each whole device, the generators under it left out."""
-    names = sorted(name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum")
-    whole = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
-    return {name[len("onoise_"):]: spectra[name] ** 2 for name in whole}
+    return {name[len("onoise_"):]: spectra[name] ** 2 for name in noise_raw.whole_devices(spectra)}
 
 
 # Netlist text

@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from bodrin.mcstats import read_figures  # noqa: E402
+from bodrin.mcstats import read_figures, sample_number  # noqa: E402
 from bodrin.model import LABELS  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -109,7 +109,7 @@ def charge_heights(log):
 
 
 def sample_values(run, bench, name):
-    folders = sorted((run / "spec" / bench).glob("tt_sample_*"), key=lambda f: int(f.name.rsplit("_", 1)[1]))
+    folders = sorted((run / "spec" / bench).glob("tt_sample_*"), key=sample_number)
     if not folders:
         raise DatasheetError(f"the run has no mismatch samples of {bench}")
     values = []
