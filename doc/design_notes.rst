@@ -312,6 +312,9 @@ Subcircuit header from xschem
 Missing symbols netlisted silently
   A schematic that names a symbol outside the kit's library paths is netlisted with the device left out, and xschem still exits with 0. ``make netlists`` fails when the log reports a missing symbol or the netlist is empty.
 
+Planted Rd fault inside the gain window
+  The first differentiator fault drew Rd at a tenth of its length (4.15 µm). It raised the gain only from 34.3 to 37.3 mV/fC and moved the peaking time to 80.8 ns at tt (``pulse``), both inside their rows, so no row would have caught it for certain. The planted fault draws Rd at ten times its length instead, which gives 16.5 mV/fC and 126 ns at tt and is caught by ``gain`` at every corner.
+
 Pole-zero current read through the extracted feedback
   ``shaper_dc`` first read the pole-zero current as the sum of the Mpz copies' drain currents. ``feedback`` is simulated from Magic's extraction, whose devices carry other names, so the bench stopped with unknown devices and ``shaper_saturation`` went unmeasured. The current is now read in Rd, which stays schematic.
 

@@ -35,7 +35,7 @@ M1's drain current noise is read back through its response at `d1` and fitted as
 
 `make model` runs the bench at the five corners (`signoff sim signoff/bodrin.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`) and then `python -m bodrin.model report build/signoff/bodrin.sim.model/spec/model`. The report prints ENC against CDET from 5 to 40 pF, the terms at 20 pF, the gain, the peaking time, the baseline σ with each source's sensitivity and share, and the worst corner of each figure. Each corner's run folder holds `model.json` with the same figures. The bench itself prints `enc_error_pct`, `enc_model_e`, `enc_noise_e`, `gain_mv_fc` and `baseline_sigma_mv`, and exits non-zero when a simulation fails or its output can't be read.
 
-| Model, extracted CSA | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| Model, extracted CSA (`make model`) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | ENC at 20 pF, model (e-) | 698.9 | 738.3 | 601.1 | 673.5 | 823.5 |
 | ENC at 20 pF, `.noise` (e-) | 702.1 | 742.1 | 603.1 | 678.7 | 829.5 |
