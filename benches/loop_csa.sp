@@ -4,17 +4,20 @@ Vdd vdd 0 {vdd}
 .include $ROOT/benches/detector.spice
 
 * CSA with its bias, strip and shaper load, the feedback cell's output and both booster loops brought out
-* Each copy has its own bias and strip. The shaper load is 1 pF into 21 kohm to an ac ground at vref.
+* Each copy has its own bias and strip. The shaper load is 1 pF into 21 kohm to an ac ground at vref,
+* and the fast path's 0.42 pF into 24 kohm beside it.
 .subckt csaloop out feedout b1 g3 b2 g4c vdd
 Iref vdd ibias 10u
 Rref vdd ibias 10meg
 Xbias ibias vgf vref vbl nbias vsink vcascp vload vfold vloadc vfollow vco vdd 0 bias
 Xcsa in out outb b1 g3 b2 g4c vsink vcascp vload vfold vloadc vfollow vco nbias vdd 0 csa
-Xfeedback in feedout pz vgf 0 feedback
+Xfeedback in feedout pz vgf 0 pzf feedback
 Xdet strip in vref detector
 Cpz outb pz 1p
 Rd pz dground 21k
 Edground dground 0 vref 0 1
+Cdf outb pzf 0.42p
+Rdf pzf dground 24k
 .ends csaloop
 
 * Tian probes in the CSA loop, between the output and the feedback cell, and in each booster loop,

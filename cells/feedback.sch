@@ -12,6 +12,7 @@ C {iopin.sym} -560 -230 0 0 {name=p2 lab=out}
 C {iopin.sym} -560 -200 0 0 {name=p3 lab=pz}
 C {iopin.sym} -560 -170 0 0 {name=p4 lab=vgf}
 C {iopin.sym} -560 -140 0 0 {name=p5 lab=vss}
+C {iopin.sym} -560 -110 0 0 {name=p6 lab=pzf}
 T {Feedback device and capacitor} -400 -180 0 0 0.4 0.4 {}
 N -200 -30 -200 -80 {lab=in}
 N -280 -80 20 -80 {lab=in}
@@ -93,3 +94,30 @@ N 1720 -30 1720 -80 {lab=pz}
 N 1720 30 1720 80 {lab=out}
 C {lab_pin.sym} 1680 0 0 0 {name=l29 lab=vgf}
 C {lab_pin.sym} 1720 0 0 1 {name=l30 lab=vss}
+T {Fast pole-zero copies, Nf = 4} 220 220 0 0 0.4 0.4 {}
+T {Four copies into the fast path's CR node, with Cdf = 4 Cf.
+Four, because each copy adds its capacitance to out inside the CSA loop.} 220 480 0 0 0.2 0.2 {layer=8}
+N 280 320 820 320 {lab=pzf}
+C {lab_pin.sym} 820 320 0 1 {name=l6 lab=pzf}
+N 280 440 820 440 {lab=out}
+C {lab_pin.sym} 820 440 0 1 {name=l7 lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=Mpzf1 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 280 370 280 320 {lab=pzf}
+N 280 430 280 440 {lab=out}
+C {lab_pin.sym} 240 400 0 0 {name=l31 lab=vgf}
+C {lab_pin.sym} 280 400 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 400 0 0 {name=Mpzf2 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 370 440 320 {lab=pzf}
+N 440 430 440 440 {lab=out}
+C {lab_pin.sym} 400 400 0 0 {name=l33 lab=vgf}
+C {lab_pin.sym} 440 400 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 400 0 0 {name=Mpzf3 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 600 370 600 320 {lab=pzf}
+N 600 430 600 440 {lab=out}
+C {lab_pin.sym} 560 400 0 0 {name=l35 lab=vgf}
+C {lab_pin.sym} 600 400 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 400 0 0 {name=Mpzf4 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 760 370 760 320 {lab=pzf}
+N 760 430 760 440 {lab=out}
+C {lab_pin.sym} 720 400 0 0 {name=l37 lab=vgf}
+C {lab_pin.sym} 760 400 0 1 {name=l38 lab=vss}
