@@ -11,9 +11,10 @@ set num_threads=1
 * settled baseline from the operating point
 op
 set settled = "$&v(out)"
+set fastsettled = "$&v(fout)"
 
 * power-up from zero, coarse steps
-save v(out)
+save v(out) v(fout)
 tran 20n 600u 0 50n uic
 let excursion = abs(v(out) - $settled)
 meas tran tleave when excursion=2m cross=last
@@ -23,6 +24,18 @@ if endexcursion < 2m
   echo "startup_us = $&startup_us"
 else
   echo "out not within 2 mV of its operating point at 600 us"
+end
+
+* fast path, fout within 5 mV of its operating point
+let fastexcursion = abs(v(fout) - $fastsettled)
+let fastleave = -1
+meas tran fastleave when fastexcursion=5m cross=last
+meas tran fastend find fastexcursion at=600u
+if (fastend < 5m) & (fastleave > 0)
+  let fast_startup_us = 1e6*fastleave
+  echo "fast_startup_us = $&fast_startup_us"
+else
+  echo "fout not within 5 mV of its operating point at 600 us"
 end
 .endc
 .end

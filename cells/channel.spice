@@ -14,7 +14,7 @@ Xintegrator1 sum vrefout v1 v1 nbias vdd vss integrator1
 Xintegrator2 v1 vref vbl out out vrefbuf vrefbuf vblbuf vblbuf vrefout nbias vdd vss integrator2
 
 * CR-RC3 fast path on the buffered CSA output, its baseline held at vbl
-Xfastshaper csabuf df vref fout vdd vss fastshaper
+Xfastshaper csabuf df vref fout fastbias fastbias vdd vss fastshaper
 Xfastholder fout vbl df nbias vdd vss fastholder
 *Xdiscriminator fout vth hit nbias vdd vss discriminator
 .ends channel

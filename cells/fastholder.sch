@@ -47,22 +47,22 @@ C {lab_pin.sym} -80 -400 0 1 {name=l20 lab=vdd}
 T {80 um2 each for the offset, which
 reaches fout once. Weak inversion.} -300 -280 0 0 0.2 0.2 {layer=8}
 T {Output mirrors} 100 -600 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -300 0 0 {name=Mn1 l=2u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -300 0 0 {name=Mn1 l=8u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -330 0 0 {name=l21 lab=x1}
 C {lab_pin.sym} 120 -300 0 0 {name=l22 lab=x1}
 C {lab_pin.sym} 160 -270 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 160 -300 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=Mn1o l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=Mn1o l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l25 lab=y1}
 C {lab_pin.sym} 280 -300 0 0 {name=l26 lab=x1}
 C {lab_pin.sym} 320 -270 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 320 -300 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -300 0 0 {name=Mn2 l=2u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -300 0 0 {name=Mn2 l=8u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -330 0 0 {name=l29 lab=x2}
 C {lab_pin.sym} 440 -300 0 0 {name=l30 lab=x2}
 C {lab_pin.sym} 480 -270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 480 -300 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 0 {name=Mn2o l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -300 0 0 {name=Mn2o l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -330 0 0 {name=l33 lab=hold}
 C {lab_pin.sym} 600 -300 0 0 {name=l34 lab=x2}
 C {lab_pin.sym} 640 -270 0 0 {name=l35 lab=vss}
@@ -80,22 +80,24 @@ C {lab_pin.sym} 480 -500 0 1 {name=l44 lab=vdd}
 T {Both sides are divided by ten on the way to hold,
 so that the loop is slow without a larger capacitor.} 100 -200 0 0 0.2 0.2 {layer=8}
 T {Hold capacitor and injector} 800 -600 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -500 0 0 {name=Ch1 l=20u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 -470 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 820 -500 0 0 {name=l46 lab=hold}
-C {lab_pin.sym} 860 -530 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 860 -500 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=Ch2 l=20u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -470 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 980 -500 0 0 {name=l50 lab=hold}
-C {lab_pin.sym} 1020 -530 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 1020 -500 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -340 0 0 {name=Minj l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 -500 0 0 {name=Ch1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 -530 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 840 -470 0 0 {name=l46 lab=hold}
+C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=Ch2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -530 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 1000 -470 0 0 {name=l48 lab=hold}
+C {sg13g2_pr/cap_cmim.sym} 1160 -500 0 0 {name=Ch3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 -530 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1160 -470 0 0 {name=l50 lab=hold}
+C {sg13g2_pr/cap_cmim.sym} 1320 -500 0 0 {name=Ch4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -530 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 1320 -470 0 0 {name=l52 lab=hold}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -340 0 0 {name=Minj l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -310 0 0 {name=l53 lab=df}
 C {lab_pin.sym} 820 -340 0 0 {name=l54 lab=hold}
 C {lab_pin.sym} 860 -370 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 860 -340 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Msink l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Msink l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l57 lab=df}
 C {lab_pin.sym} 980 -200 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 1020 -170 0 0 {name=l59 lab=vss}

@@ -11,8 +11,10 @@ C {iopin.sym} -960 -1170 0 0 {name=p1 lab=a}
 C {iopin.sym} -960 -1140 0 0 {name=p2 lab=df}
 C {iopin.sym} -960 -1110 0 0 {name=p3 lab=ref}
 C {iopin.sym} -960 -1080 0 0 {name=p4 lab=fout}
-C {iopin.sym} -960 -1050 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -960 -1020 0 0 {name=p6 lab=vss}
+C {iopin.sym} -960 -1050 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -960 -1020 0 0 {name=p6 lab=vbpgate}
+C {iopin.sym} -960 -990 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -960 -960 0 0 {name=p8 lab=vss}
 T {Differentiator} -800 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -760 -880 0 0 {name=Cdf1 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} -760 -910 0 0 {name=l1 lab=a}
@@ -81,7 +83,7 @@ C {lab_pin.sym} -600 -330 0 0 {name=l39 lab=sb}
 C {lab_pin.sym} -600 -270 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -760 -520 0 0 {name=Mpa l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -740 -490 0 0 {name=l41 lab=vbn}
-C {lab_pin.sym} -780 -520 0 0 {name=l42 lab=vbp}
+C {lab_pin.sym} -780 -520 0 0 {name=l42 lab=vbpgate}
 C {lab_pin.sym} -740 -550 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} -740 -520 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -520 0 0 {name=Mpb l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -97,6 +99,8 @@ C {lab_pin.sym} 20 -400 0 1 {name=l52 lab=vss}
 T {Beta multiplier, K = 4. In weak inversion gm = ln(K)/Rs, so gm R of every stage
 follows the ratio of two rppd resistors. L = 1 um, because at 0.5 um the
 drain-induced shift made the current follow Vds and not temperature.} -800 -220 0 0 0.2 0.2 {layer=8}
+T {vbpgate is joined to vbp in the channel.
+The port lets the loop testbench break the bias loop there.} -800 -140 0 0 0.2 0.2 {layer=8}
 T {Start-up} 200 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -520 0 0 {name=Mk1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -490 0 0 {name=l53 lab=kick}
