@@ -7,8 +7,8 @@ CONFIG := signoff/bodrin.toml
 CDET ?= 20p
 TPEAK ?= 90n
 
-BLOCK_BENCHES := csa_dc csa_op bias_dc opamp_ac loop_csa loop_int shaper_dc
-CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup
+BLOCK_BENCHES := csa_dc csa_op bias_dc opamp_ac loop_csa loop_int shaper_dc loop_fast
+CHANNEL_BENCHES := pulse noise linearity recovery baseline power startup fast_pulse fast_noise fast_leakage
 BENCHES := $(BLOCK_BENCHES) $(CHANNEL_BENCHES) model
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MC_BENCHES := baseline opamp_ac csa_dc recovery

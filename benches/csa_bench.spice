@@ -23,7 +23,7 @@ Edground dground 0 vref 0 1
 
 * fast path stand-in at pzf: Cdf = 4 Cf from out, Rdf into the same virtual ground
 Cdf outb pzf 0.42p
-Rdf pzf dground 24k
+Rdf pzf dground 20.5k
 
 * guess for the operating point at in and vref, which otherwise fails to converge at some corners
 .nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385}

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 
 * CSA with its bias, strip and shaper load, the feedback cell's output and both booster loops brought out
 * Each copy has its own bias and strip. The shaper load is 1 pF into 21 kohm to an ac ground at vref,
-* and the fast path's 0.42 pF into 24 kohm beside it.
+* and the fast path's 0.42 pF into 20.5 kohm beside it.
 .subckt csaloop out feedout b1 g3 b2 g4c vdd
 Iref vdd ibias 10u
 Rref vdd ibias 10meg
@@ -17,7 +17,7 @@ Cpz outb pz 1p
 Rd pz dground 21k
 Edground dground 0 vref 0 1
 Cdf outb pzf 0.42p
-Rdf pzf dground 24k
+Rdf pzf dground 20.5k
 .ends csaloop
 
 * Tian probes in the CSA loop, between the output and the feedback cell, and in each booster loop,

@@ -7,7 +7,8 @@ E {}
 T {Fast baseline holder} -800 -900 0 0 0.6 0.6 {}
 T {Levels at tt (1.2 V, 27 C) at the channel's operating point:
 signoff sim signoff/bodrin.toml fast_pulse --corner tt --schematic
-vph 0.677 V, th 0.658 V, y1 0.825 V, hold 0.726 V, df 0.831 V} -800 -840 0 0 0.25 0.25 {layer=4}
+vph 0.677 V, th 0.658 V, x1 0.18 V, y1 0.82 V, hold 0.467 V, df 0.830 V
+Mh1 0.35 uA, Mh2 0.43 uA, Minj 0.24 uA} -800 -840 0 0 0.25 0.25 {layer=4}
 C {iopin.sym} -960 -770 0 0 {name=p1 lab=fout}
 C {iopin.sym} -960 -740 0 0 {name=p2 lab=bl}
 C {iopin.sym} -960 -710 0 0 {name=p3 lab=df}
@@ -30,9 +31,9 @@ C {lab_pin.sym} -540 -470 0 0 {name=l9 lab=th}
 C {lab_pin.sym} -580 -500 0 0 {name=l10 lab=vph}
 C {lab_pin.sym} -540 -530 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -540 -500 0 1 {name=l12 lab=vdd}
-T {A 1:20 copy of the nbias diode, about 0.5 uA,
-for a slow loop and a linear range that clips
-the holder during a pulse} -800 -280 0 0 0.2 0.2 {layer=8}
+T {A 1:20 copy of the nbias diode, about 0.8 uA
+with its drain high. Small, so that the loop
+is slow and the holder clips during a pulse.} -800 -280 0 0 0.2 0.2 {layer=8}
 T {Input pair} -300 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=Mh1 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -370 0 0 {name=l13 lab=x1}
@@ -77,8 +78,9 @@ C {lab_pin.sym} 480 -470 0 0 {name=l41 lab=hold}
 C {lab_pin.sym} 440 -500 0 0 {name=l42 lab=y1}
 C {lab_pin.sym} 480 -530 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 480 -500 0 1 {name=l44 lab=vdd}
-T {Both sides are divided by ten on the way to hold,
-so that the loop is slow without a larger capacitor.} 100 -200 0 0 0.2 0.2 {layer=8}
+T {Both sides are divided by about 17 on the way to hold, so that the
+loop is slow without a larger capacitor. L = 8 um for the output
+resistance at 26 nA, which sets the holder's DC gain.} 100 -200 0 0 0.2 0.2 {layer=8}
 T {Hold capacitor and injector} 800 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -500 0 0 {name=Ch1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -530 0 0 {name=l45 lab=vdd}
@@ -102,7 +104,8 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l57 lab=df}
 C {lab_pin.sym} 980 -200 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 1020 -170 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l60 lab=vss}
-T {Ch, about 11 pF of PMOS gate to vdd, holds the gate of Minj,
-which feeds df the current that the four Mf copies take from it.
-Msink, about 75 nA, keeps that current positive when the
-leakage is small and the first pair's offset is negative.} 800 -100 0 0 0.2 0.2 {layer=8}
+T {Ch, about 3.8 pF of cap_cmim to vdd, holds the gate of Minj. MOS gates
+leaked about 12 MOhm at hold. Minj feeds df the current that the four
+Mf copies and Msink take from it, near strong inversion so that its
+gm stays near 1 uS. Msink, about 0.1 uA, keeps that current positive
+when the leakage is small and the first pair's offset is negative.} 800 -100 0 0 0.2 0.2 {layer=8}

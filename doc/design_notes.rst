@@ -334,3 +334,29 @@ Model bench without the feedback layout
 
 CSA deck failing beside the shaper deck
   In one ``make model`` run the CSA deck stopped at ss_cold with "Error on line 2054", while the same deck ran cleanly when started alone in that folder. The bench runs two decks at a time in one folder, and each run rewrote the folder's ``.spiceinit`` as it started, so one ngspice could read the kit's start-up file half written. The bench now writes ``.spiceinit`` once before any deck starts, and each deck keeps its own log instead of a shared ``ngspice.log``.
+
+Fast path
+---------
+
+The entries below were met while building ``fastshaper`` and ``fastholder`` on their schematics, with the CSA and feedback on theirs (``--schematic``).
+
+Holder output moved by every pulse
+  The plan lets the holder drive the far end of Rdf, with the first pair reading ``df`` against a fixed level. After pole-zero cancellation the CR's output is a pure exponential, so all of Cdf's charge, 4 Q, flows through Rdf into that node: 60 fC for a 15 fC hit. On a held node of 10 to 20 pF this is a 3 to 6 mV step at the first pair's input, about 0.1 V at ``fout``, which decays only with the holder's loop. The first pair now reads ``df`` against ``fref``, the far end of Rdf itself, so the charge on ``fref`` is common mode. ``fref`` follows vref through 200 kΩ and about 2.8 pF, which keeps the charge off vref, and the holder feeds its correction into ``df`` as a current from the PMOS ``Minj``.
+
+Fast gain 40 % low at ss and hot
+  With the beta multiplier and the tails at L = 0.5 µm, the fast gain at 1 fC was 42.6 mV/fC at tt and 25.6 mV/fC at ss_hot (``fast_pulse``). The diode of the beta multiplier sits at 0.25 V of drain voltage and its copies at 0.5 to 0.7 V, and at this length the drain-induced shift moved their current more than the temperature did, so the stage currents did not rise with T and gm·R fell by about 14 % a stage. The bias devices and tails went to L = 1 µm. The gain was then 32.8 and 16.8 mV/fC, because the pair of stage 2 kept only 70 mV of drain-source voltage at ss_hot under a common-mode resistor that took 0.2 V. Rc2 now takes about 80 mV, the pairs are 20/0.5 µm, and the PMOS mirror of stage 3 is 20/0.5 µm for a lower source-gate voltage. The gain is 53.1 mV/fC at ss_hot and 78.4 mV/fC at tt.
+
+Stage 3 pushed off balance by the holder
+  In the first cut, fout rested at Ia·R3 of one side of the third pair, about 0.19 V at tt, so the holder held that pair at about 5 and 15 µA to reach vbl, which cost gain and range. Stage 3 now mirrors its side 1:2 into R3 = 25 kΩ with one bias unit (``Mfix``) taking its current back out of ``fout``. ``fout`` then rests at Ia·R3, close to vbl, while the gain is gm·R3.
+
+Operating point lost at ss and cold
+  With the fast path in the channel, every stepping method failed at ss_cold and ngspice fell back to a transient operating point with the CSA output at the supply (``fast_pulse`` and ``pulse``). ``channel_bench.spice`` now also starts Newton with ``df`` at vdd − 0.385 V and ``fout`` at 0.25 V.
+
+Holder loop of 2 µs
+  The first holder loop crossed over at 79 kHz (τ = 2.0 µs, ``loop_fast`` at tt), because ``Minj`` (1/4 µm) sat in weak inversion, where its gm/ID is largest. ``Minj`` is now 0.3/10 µm, near strong inversion, with gm = 1.15 µS at 0.24 µA. The loop then crossed over at 25 kHz (6.3 µs).
+
+Holder DC gain of 26 dB
+  The holder's loop gain at 1 Hz was 25.7 dB, and the baseline moved by 4.2 mV from 0 to 50 nA of leakage. The hold capacitor was about 11 pF of PMOS gate, whose tunnelling current loaded ``hold`` with about 12 MΩ. It is now four 25 µm cap_cmim units to vdd. The gain then reached 33.8 dB, limited by the 0.5/2 µm NMOS of the output mirror (16 nS at 26 nA), and the mirrors went to L = 8 µm. ``loop_fast`` now gives 32.6 to 42.1 dB, and ``fast_leakage`` 0.017 to 0.071 fC over the corners.
+
+Holder loop time constant
+  The holder loop's time constant is 3.0 µs (ff_cold) to 11.9 µs (ss_hot), against the plan's tens of µs. Its OTA slews at its tail current over the hold capacitor, so the start-up time grows with K·τ, where K is the gain from ``hold`` to ``fout``. Three designs were tried at tt: ``Minj`` in weak inversion with 11 pF of PMOS gate (τ = 2.0 µs, start-up not run), ``Minj`` at 0.3/10 µm with the same capacitor (τ = 6.3 µs, ``fast_startup_us`` = 164.2 µs), and the present one with 3.8 pF of cap_cmim and 1:20 mirrors (τ = 6.0 µs, 165.4 µs). A τ of 30 µs at the present K would need about 0.8 ms to slew ``hold`` through its 0.8 V at power-up, beyond the 300 µs of ``fast_startup``. The OTA saturates during a pulse, which limits the baseline move of a hit to K times its slew over the pulse.
