@@ -360,3 +360,24 @@ Holder DC gain of 26 dB
 
 Holder loop time constant
   The holder loop's time constant is 3.0 µs (ff_cold) to 11.9 µs (ss_hot), against the plan's tens of µs. Its OTA slews at its tail current over the hold capacitor, so the start-up time grows with K·τ, where K is the gain from ``hold`` to ``fout``. Three designs were tried at tt: ``Minj`` in weak inversion with 11 pF of PMOS gate (τ = 2.0 µs, start-up not run), ``Minj`` at 0.3/10 µm with the same capacitor (τ = 6.3 µs, ``fast_startup_us`` = 164.2 µs), and the present one with 3.8 pF of cap_cmim and 1:20 mirrors (τ = 6.0 µs, 165.4 µs). A τ of 30 µs at the present K would need about 0.8 ms to slew ``hold`` through its 0.8 V at power-up, beyond the 300 µs of ``fast_startup``. The OTA saturates during a pulse, which limits the baseline move of a hit to K times its slew over the pulse.
+
+Discriminator
+-------------
+
+The entries below were met while building ``discriminator``, first in its own bench (``signoff sim signoff/bodrin.toml discriminator --corner tt --schematic``, with ``--samples 30`` for the offset spread) and then in the channel. The delay is read at 10 mV beyond the rising trip point.
+
+Delay of 36 ns with cross-coupled loads
+  The first cut was a PMOS pair into NMOS diode loads with a cross-coupled pair beside them for the hysteresis (β ratio 1.1), 20 µA in the tail. Its delay was 36.4 ns at 10 mV, because a 10 mV overdrive gives the pair only about 2.5 µA of difference current, which must swing the load nodes (about 0.4 pF of gate each) by some 0.2 V through the latch. The cross-coupled pair was removed, the load nodes stay near one gate-source voltage, and a high-impedance node after a mirror takes the swing. Hysteresis now comes from a small current that ``hit`` steers into the side that is ahead. The delay fell to 12.4 ns.
+
+Offset spread of 2.8 mV with diode loads
+  With the pair at 20 µm² and the diode loads and mirrors at 16 and 8 µm², 30 samples gave σ(vos) = 2.78 mV against the 2 mV allowed. The NMOS loads sit near 0.15 V of overdrive, which the input range down to vbl (0.24 V) allows no more than, so their gm is about 0.6 of the pair's and their threshold mismatch reaches the input almost whole. The discriminator became a preamplifier with rppd loads, whose ratio spreads by well under 1 %, ahead of a small comparator whose offset is divided by the preamplifier's gain.
+
+Offset spread of 4.5 mV behind a gain of 4
+  The first preamplifier (gain about 4.3, 18 kΩ loads) drove a comparator with 0.5 µm² diodes and mirrors, and σ(vos) was 4.47 mV. The loads went to about 20 kΩ with a 31 µA tail, and the comparator's diodes and mirrors to 1/2 µm (W/L 0.5), which lowers their gm and so their share. σ(vos) is now 1.31 mV (1.78 mV with 2/1 µm diodes).
+
+Delay of 14.5 ns with a larger comparator pair
+  A 4/1 µm comparator pair loaded the preamplifier's nodes with about 40 fF of gate, and the diode on the side that was off started from 50 mV and needed 3 to 4 ns to reach its threshold. The pair went back to 3/0.5 µm, and two keep-alive sources of about 0.6 µA hold each diode near its threshold. The delay is 7.5 to 9.1 ns over the corners.
+
+Timestep too small at the trip point
+  In one of 30 samples the triangle run stopped at the rising trip point with "Timestep too small" at ``xbias.pmasterc``, with a 5 ns largest step. The same sample ran with a 1 ns largest step, which the bench now uses.
+
