@@ -118,6 +118,41 @@ The channel plan was reviewed before any circuit existed, by reading and hand ca
      - To be repaired later. ``make records`` runs ``supply`` at tt and ff_hot.
      - ``supply`` (``make records``): a 0.1 mV supply step moves ``out`` by 40.5 mV at tt (405 mV per mV, 12.3 fC per mV) and 42.4 mV at ff_hot (11.8 fC per mV). White supply noise from 1 kHz to 1 GHz gives 2.77·10⁵ e- per µV/√Hz at tt and 2.89·10⁵ at ff_hot.
 
+Review of the fast-path plan
+----------------------------
+
+The fast-path section of the plan was reviewed by reading and hand calculation, with the landed channel's sign-off figures as its numbers. The results below are from ``signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic``, with every block on its schematic, because the committed feedback layout does not yet hold the fast Mf copies. The timing, threshold and recovery rows of the discriminator are not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - F1
+     - A threshold of 0.5 fC is 3.1 σ of a 1000 e- fast ENC, so noise alone would fire near 0.1 to 1 MHz.
+     - The trigger is lost
+     - Threshold 1.5 fC above the fast baseline, and a noise-hit row estimated from .noise.
+     - ``fast_noise``: ENC 920 to 1215 e-, Rice's rate at 1.5 fC 4.9e-16 to 2.4e-6 Hz (ff_hot).
+   * - F2
+     - Cdf blocks DC, so the copies' current in Rdf and every stage's offset reach ``fout`` multiplied by the chain.
+     - Breaks the no-hit and spread rows
+     - ``fastholder`` integrates ``fout`` against vbl and feeds ``df`` the copies' current through ``Minj``.
+     - ``fast_leakage``: 0.017 to 0.071 fC (ss_hot) from 0 to 50 nA. ``loop_fast``: holder margin 87.7 to 90.5°.
+   * - F3
+     - A follower and ten copies on the CSA output would cost 0.8 to 1.2 dB of the 16.7 dB loop gain at 5 MHz.
+     - Breaks a met row in CI
+     - The fast path taps the slow follower's output ``csabuf``, and four copies sit on the CSA output.
+     - ``loop_csa``: 16.73 dB at 5 MHz at ff_hot. ``pulse``: 106.82 ns at ss_hot.
+   * - F4
+     - The gain budget started from 10 mV/fC, but the CSA gives 8.6 mV/fC at ss.
+     - Breaks the fast gain row at ss
+     - The chain is sized at ss, and each stage's gm·R follows a ratio of rppd resistors.
+     - ``fast_pulse``: 53.1 mV/fC at ss_hot and 53.8 at ss_cold, 114.6 at ff_cold.
+
 Runs outside the sign-off
 -------------------------
 

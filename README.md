@@ -18,6 +18,24 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply 
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons and figures in `signoff/pending`. The design review table, `doc/design_review.rst`, lists each finding of the plan's review with the run that covers it, and `doc/design_notes.rst` records each design failure with its cause and fix.
 
+## Fast path
+
+A CR-RC³ fast path for timing taps the CSA's buffered output `csabuf`. Cdf (four units of Cf) and Rdf form the CR into `df`, and four copies of Mf in `feedback` cancel the CSA's pole there as in the slow path. Three differential stages, each a weak-inversion NMOS pair with rppd loads and a capacitor for one 10 ns pole, follow. They are biased by a beta multiplier referenced to an rppd, so each stage's gm·R is a ratio of two rppd resistors. The third stage drives `fout`, which rises from a baseline near vbl. The first pair reads `df` against `fref`, the far end of Rdf, which follows vref through a 200 kΩ filter, so the charge that each pulse drives through Rdf stays common mode and off vref. The baseline holder `fastholder` compares `fout` with vbl in a slow OTA, holds the result on a cap_cmim, and feeds `df` through a PMOS the current that the Mf copies take from it, so leakage and every stage's offset cancel at `fout`. The shaper and holder take about 0.11 mW at tt.
+
+| Fast path, schematic | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Peaking time, 4 fC (ns) | 39.35 | 44.38 | 44.60 | 35.42 | 35.12 | 32 to 48 |
+| Gain at 1 fC (mV/fC) | 78.4 | 53.1 | 53.8 | 114.6 | 85.2 | at least 40 |
+| ENC, 20 pF (e-) | 1041 | 1102 | 920 | 1001 | 1215 | at most 1400 |
+| Noise-hit rate at 1.5 fC, estimated from .noise (Hz) | 4.2e-11 | 3.1e-9 | 4.9e-16 | 1.8e-12 | 2.4e-6 | at most 1000 |
+| Baseline move, 0 to 50 nA, referred to the input (fC) | 0.033 | 0.071 | 0.047 | 0.017 | 0.054 | at most 0.1 |
+| Holder loop phase margin (°) | 89.1 | 90.3 | 89.7 | 87.7 | 90.5 | at least 60 |
+| Holder loop time constant (µs) | 6.0 | 11.9 | 8.3 | 3.0 | 9.2 | |
+| Bias loop, largest loop gain (dB) | −8.8 | −8.7 | −8.6 | −9.0 | −9.1 | at most −6 |
+| Start-up of `fout` to within 5 mV (µs) | 165.4 | 166.3 | 118.1 | 162.1 | 176.9 | at most 300 |
+
+Each figure comes from `signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic` with BENCH `fast_pulse`, `fast_noise`, `fast_leakage`, `loop_fast` and `startup`. The holder loop is faster than the tens of µs that the plan asks for, because its OTA must slew its hold capacitor within the start-up row (design notes).
+
 ## Channel model
 
 The Python model (`bodrin/model.py`) writes ENC² as the sum of series white, 1/f and parallel terms, each weighted by the transfer function of the whole chain from the strip current to `out`. Series terms scale with the square of CT, the detector capacitance plus the CSA's input capacitance and Cf, except the strip, cable and interconnect resistors, which see the detector capacitance alone. The gate resistor line of the NMOS input reaches `in` both through Cc and through M6, so it is kept as a spectrum. The shaper's op-amps, resistors and buffers, the bias cell and the Mpz copies are read at `out`.
@@ -73,7 +91,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, xsche
 
 | Path | Contents |
 |---|---|
-| `cells/` | One file a block. Leaf cells as xschem schematics: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`. Levels above as SPICE subcircuits: `integrator1`, `integrator2`, `channel`. |
+| `cells/` | One file a block. Leaf cells as xschem schematics: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`, `fastshaper`, `fastholder`. Levels above as SPICE subcircuits: `integrator1`, `integrator2`, `channel`. |
 | `benches/` | One ngspice testbench a figure group, the detector model and the noise-contributor ranking. |
 | `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search), the noise model and its bench, the finger merging of extracted netlists, the mismatch statistics and the datasheet writer. |
 | `layout/` | The Magic scripts that draw `csa` and `feedback`, and the configuration for Magic's own extraction of them. |
