@@ -16,5 +16,5 @@ Xintegrator2 v1 vref vbl out out vrefbuf vrefbuf vblbuf vblbuf vrefout nbias vdd
 * CR-RC3 fast path on the buffered CSA output, its baseline held at vbl
 Xfastshaper csabuf df vref fout fastbias fastbias vdd vss fastshaper
 Xfastholder fout vbl df nbias vdd vss fastholder
-*Xdiscriminator fout vth hit nbias vdd vss discriminator
+Xdiscriminator fout vth hit nbias vdd vss discriminator
 .ends channel
