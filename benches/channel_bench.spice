@@ -21,5 +21,5 @@ Vthstep vthsrc vthset dc {vthstep}
 Rth vthsrc vth 10k
 Chit hit 0 20f
 
-* start Newton near the solution at in, vref, df and fout, which otherwise fails to converge in some samples and corners
-.nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385} v(xchannel.df)={vdd-0.385} v(fout)=0.25
+* start Newton near the solution at in, vref, fout and hit, which otherwise fails to converge in some samples and corners
+.nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385} v(fout)=0.25 v(hit)=0

@@ -20,6 +20,9 @@ Xintegrator2 v1 vref vbl out out vrefbuf vrefbuf vblbuf vblbuf vrefout nbias vdd
 Cload out 0 1p
 Xfastshaper csabuf held vref fout bias biased vdd 0 fastshaper
 Xfastholder fout vbl hold nbias vdd 0 fastholder
+Xdiscriminator fout vth hit nbias vdd 0 discriminator
+Vth vth vbl dc 70m
+Chit hit 0 20f
 .ends fastloop
 
 * Tian probes between the holder and df, and between vbp and the gate it drives

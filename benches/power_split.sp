@@ -24,6 +24,9 @@ Xintegrator2 v1 vref vbl out out vrefbuf vrefbuf vblbuf vblbuf vrefout nbias vdd
 Cload out 0 1p
 Xfastshaper csabuf df vref fout fastbias fastbias vdd_fast 0 fastshaper
 Xfastholder fout vbl df nbias vdd_fast 0 fastholder
+Xdiscriminator fout vth hit nbias vdd_fast 0 discriminator
+Vth vth vbl dc 70m
+Chit hit 0 20f
 .nodeset v(in)={vdd-0.385} v(vref)={vdd-0.385} v(df)={vdd-0.385} v(fout)=0.25
 
 .options method=gear

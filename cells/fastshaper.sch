@@ -243,7 +243,7 @@ C {lab_pin.sym} 580 300 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/rppd.sym} 720 160 0 0 {name=R3 w=0.5u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 130 0 0 {name=l147 lab=fout}
 C {lab_pin.sym} 720 190 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 860 160 0 0 {name=C3 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 160 0 0 {name=C3 model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 860 130 0 0 {name=l149 lab=fout}
 C {lab_pin.sym} 860 190 0 0 {name=l150 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 160 0 0 {name=Cwout model=cparasitic C=20f spiceprefix=X}
