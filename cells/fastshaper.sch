@@ -144,9 +144,9 @@ C {lab_pin.sym} -580 300 0 1 {name=l80 lab=vss}
 T {Pairs W/L 40 in weak inversion at about 9 uA a side.
 Tails are two bias units. Loads 18 kOhm with
 about 0.23 pF across the outputs for 10 ns.} -800 380 0 0 0.2 0.2 {layer=8}
-T {df 0.831 V, fref 0.830 V
+T {df 0.831 V, fref 0.830 V, vref 0.823 V
 o1p 1.044 V, o1n 1.047 V, t1 0.528 V
-vbn 0.197 V, vbp 0.690 V, sb 55.3 mV} -800 500 0 0 0.25 0.25 {layer=4}
+vbn 0.197 V, vbp 0.690 V, sb 55.3 mV (6.2 uA)} -800 500 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} -760 20 0 0 {name=R1p w=1u l=69u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -760 -10 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} -760 50 0 0 {name=l82 lab=o1p}
@@ -180,7 +180,7 @@ C {lab_pin.sym} -80 300 0 1 {name=l102 lab=vss}
 T {Rc2 drops the common mode by about 80 mV,
 so that the pair of stage 3 stays saturated
 under its PMOS mirror at ss.} -300 380 0 0 0.2 0.2 {layer=8}
-T {c2 1.113 V, o2p 0.934 V
+T {c2 1.113 V, o2p 0.935 V
 o2n 0.945 V, t2 0.706 V} -300 500 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} -180 -100 0 0 {name=Rc2 w=1u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 -130 0 0 {name=l103 lab=vdd}
@@ -251,6 +251,6 @@ C {lab_pin.sym} 1000 130 0 0 {name=l151 lab=fout}
 C {lab_pin.sym} 1000 190 0 0 {name=l152 lab=vss}
 T {Mirror 1:2 into R3 (25 kOhm), with Mfix taking one bias unit back, so
 that fout rests near Ia R3 (about vbl) while the gain is gm R3.
-C3 with the wire and the discriminator input makes the third 10 ns pole.} 200 380 0 0 0.2 0.2 {layer=8}
-T {pm 0.799 V, pd 0.785 V, t3 0.609 V
-fout 0.253 V (vbl 0.250 V)} 200 500 0 0 0.25 0.25 {layer=4}
+C3, with the wire and the discriminator's input, makes the third 10 ns pole.} 200 380 0 0 0.2 0.2 {layer=8}
+T {pm 0.799 V, pd 0.786 V, t3 0.609 V
+fout 0.254 V (vbl 0.250 V)} 200 500 0 0 0.25 0.25 {layer=4}

@@ -350,13 +350,16 @@ Stage 3 pushed off balance by the holder
   In the first cut, fout rested at Ia·R3 of one side of the third pair, about 0.19 V at tt, so the holder held that pair at about 5 and 15 µA to reach vbl, which cost gain and range. Stage 3 now mirrors its side 1:2 into R3 = 25 kΩ with one bias unit (``Mfix``) taking its current back out of ``fout``. ``fout`` then rests at Ia·R3, close to vbl, while the gain is gm·R3.
 
 Operating point lost at ss and cold
-  With the fast path in the channel, every stepping method failed at ss_cold and ngspice fell back to a transient operating point with the CSA output at the supply (``fast_pulse`` and ``pulse``). ``channel_bench.spice`` now also starts Newton with ``df`` at vdd − 0.385 V and ``fout`` at 0.25 V.
+  With the fast path in the channel, every stepping method failed at ss_cold and ngspice fell back to a transient operating point with the CSA output at the supply (``fast_pulse`` and ``pulse``). ``channel_bench.spice`` then also started Newton with ``df`` at vdd − 0.385 V and ``fout`` at 0.25 V. With the discriminator in the channel, the operating point at ff_hot with 50 nA of leakage failed the same way (``fast_leakage``, a baseline of 167.5 mV still drifting), because ``df`` sits near 1.0 V there, far from its start. The start for ``df`` was dropped and ``hit`` starts at 0 V, which converges at both corners.
+
+Peaking time with the discriminator's input
+  After the discriminator joined ``fout``, its input capacitance lengthened the fast peaking time to 46.4 ns at ss_cold and 45.8 ns at ss_hot (``fast_pulse``, limit 48 ns). C3 went from 13 to 11.3 µm, which gave 45.2 ns at ss_cold.
 
 Holder loop of 2 µs
   The first holder loop crossed over at 79 kHz (τ = 2.0 µs, ``loop_fast`` at tt), because ``Minj`` (1/4 µm) sat in weak inversion, where its gm/ID is largest. ``Minj`` is now 0.3/10 µm, near strong inversion, with gm = 1.15 µS at 0.24 µA. The loop then crossed over at 25 kHz (6.3 µs).
 
 Holder DC gain of 26 dB
-  The holder's loop gain at 1 Hz was 25.7 dB, and the baseline moved by 4.2 mV from 0 to 50 nA of leakage. The hold capacitor was about 11 pF of PMOS gate, whose tunnelling current loaded ``hold`` with about 12 MΩ. It is now four 25 µm cap_cmim units to vdd. The gain then reached 33.8 dB, limited by the 0.5/2 µm NMOS of the output mirror (16 nS at 26 nA), and the mirrors went to L = 8 µm. ``loop_fast`` now gives 32.6 to 42.1 dB, and ``fast_leakage`` 0.017 to 0.071 fC over the corners.
+  The holder's loop gain at 1 Hz was 25.7 dB, and the baseline moved by 4.2 mV from 0 to 50 nA of leakage. The hold capacitor was about 11 pF of PMOS gate, whose tunnelling current loaded ``hold`` with about 12 MΩ. It is now four 25 µm cap_cmim units to vdd. The gain then reached 33.8 dB, limited by the 0.5/2 µm NMOS of the output mirror (16 nS at 26 nA), and the mirrors went to L = 8 µm. ``loop_fast`` now gives 32.6 to 42.1 dB, and ``fast_leakage`` 0.016 to 0.073 fC over the corners.
 
 Holder loop time constant
   The holder loop's time constant is 3.0 µs (ff_cold) to 11.9 µs (ss_hot), against the plan's tens of µs. Its OTA slews at its tail current over the hold capacitor, so the start-up time grows with K·τ, where K is the gain from ``hold`` to ``fout``. Three designs were tried at tt: ``Minj`` in weak inversion with 11 pF of PMOS gate (τ = 2.0 µs, start-up not run), ``Minj`` at 0.3/10 µm with the same capacitor (τ = 6.3 µs, ``fast_startup_us`` = 164.2 µs), and the present one with 3.8 pF of cap_cmim and 1:20 mirrors (τ = 6.0 µs, 165.4 µs). A τ of 30 µs at the present K would need about 0.8 ms to slew ``hold`` through its 0.8 V at power-up, beyond the 300 µs of ``fast_startup``. The OTA saturates during a pulse, which limits the baseline move of a hit to K times its slew over the pulse.

@@ -20,21 +20,20 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Fast path
 
-A CR-RC³ fast path for timing taps the CSA's buffered output `csabuf`. Cdf (four units of Cf) and Rdf form the CR into `df`, and four copies of Mf in `feedback` cancel the CSA's pole there as in the slow path. Three differential stages, each a weak-inversion NMOS pair with rppd loads and a capacitor for one 10 ns pole, follow. They are biased by a beta multiplier referenced to an rppd, so each stage's gm·R is a ratio of two rppd resistors. The third stage drives `fout`, which rises from a baseline near vbl. The first pair reads `df` against `fref`, the far end of Rdf, which follows vref through a 200 kΩ filter, so the charge that each pulse drives through Rdf stays common mode and off vref. The baseline holder `fastholder` compares `fout` with vbl in a slow OTA, holds the result on a cap_cmim, and feeds `df` through a PMOS the current that the Mf copies take from it, so leakage and every stage's offset cancel at `fout`. The shaper and holder take about 0.11 mW at tt.
-
+A CR-RC³ fast path for timing taps the CSA's buffered output `csabuf`. Cdf (four units of Cf) and Rdf form the CR into `df`, and four copies of Mf in `feedback` cancel the CSA's pole there as in the slow path. Three differential stages, each a weak-inversion NMOS pair with rppd loads and a capacitor for one 10 ns pole, follow. They are biased by a beta multiplier referenced to an rppd, so each stage's gm·R is a ratio of two rppd resistors. The third stage drives `fout`, which rises from a baseline near vbl. The first pair reads `df` against `fref`, the far end of Rdf, which follows vref through a 200 kΩ filter, so the charge that each pulse drives through Rdf stays common mode and off vref. The baseline holder `fastholder` compares `fout` with vbl in a slow OTA, holds the result on a cap_cmim, and feeds `df` through a PMOS the current that the Mf copies take from it, so leakage and every stage's offset cancel at `fout`. 
 | Fast path, schematic | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Peaking time, 4 fC (ns) | 39.35 | 44.38 | 44.60 | 35.42 | 35.12 | 32 to 48 |
-| Gain at 1 fC (mV/fC) | 78.4 | 53.1 | 53.8 | 114.6 | 85.2 | at least 40 |
-| ENC, 20 pF (e-) | 1041 | 1102 | 920 | 1001 | 1215 | at most 1400 |
-| Noise-hit rate at 1.5 fC, estimated from .noise (Hz) | 4.2e-11 | 3.1e-9 | 4.9e-16 | 1.8e-12 | 2.4e-6 | at most 1000 |
-| Baseline move, 0 to 50 nA, referred to the input (fC) | 0.033 | 0.071 | 0.047 | 0.017 | 0.054 | at most 0.1 |
-| Holder loop phase margin (°) | 89.1 | 90.3 | 89.7 | 87.7 | 90.5 | at least 60 |
+| Peaking time, 4 fC (ns) | 39.56 | 44.61 | 45.16 | 35.62 | 35.28 | 32 to 48 |
+| Gain at 1 fC (mV/fC) | 76.3 | 51.9 | 52.0 | 110.2 | 82.8 | at least 40 |
+| ENC, 20 pF (e-) | 999 | 1068 | 884 | 959 | 1179 | at most 1400 |
+| Noise-hit rate at 1.5 fC, estimated from .noise (Hz) | 1.4e-12 | 3.0e-10 | 6.4e-18 | 3.6e-14 | 3.7e-7 | at most 1000 |
+| Baseline move, 0 to 50 nA, referred to the input (fC) | 0.033 | 0.073 | 0.048 | 0.016 | 0.057 | at most 0.1 |
+| Holder loop phase margin (°) | 89.0 | 90.3 | 89.7 | 87.6 | 90.5 | at least 60 |
 | Holder loop time constant (µs) | 6.0 | 11.9 | 8.3 | 3.0 | 9.2 | |
 | Bias loop, largest loop gain (dB) | −8.8 | −8.7 | −8.6 | −9.0 | −9.1 | at most −6 |
-| Start-up of `fout` to within 5 mV (µs) | 165.4 | 166.3 | 118.1 | 162.1 | 176.9 | at most 300 |
+| Start-up of `fout` to within 5 mV (µs) | 165.6 | 166.5 | 118.2 | 162.3 | 177.0 | at most 300 |
 
-Each figure comes from `signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic` with BENCH `fast_pulse`, `fast_noise`, `fast_leakage`, `loop_fast` and `startup`. The holder loop is faster than the tens of µs that the plan asks for, because its OTA must slew its hold capacitor within the start-up row (design notes).
+Each figure comes from `signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic` with BENCH `fast_pulse`, `fast_noise`, `fast_leakage`, `loop_fast` and `startup`, with the discriminator on `fout`. The fast path, discriminator included, takes 0.159 mW at tt (`power_split` in `benches/records.toml`), and the channel 3.682 mW (`power`). The holder loop is faster than the tens of µs that the plan asks for, because its OTA must slew its hold capacitor within the start-up row (design notes).
 
 ## Channel model
 
