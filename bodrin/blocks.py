@@ -46,7 +46,7 @@ AMPLIFIERS = {
     "vbl_buffer": "xchannel.xintegrator2.xblbuf",
 }
 M1_COUNT = 19
-CHANNEL_PORTS = ("in", "out", "vref", "ibias", "vdd")
+CHANNEL_PORTS = ("in", "out", "fout", "hit", "vth", "vref", "ibias", "vdd")
 
 
 class ModelError(RuntimeError):
@@ -288,7 +288,7 @@ def channel_deck(header, netlist):
     bench = detector_bench()
 
     # Print every csa port and the nodes that the feedback and shaper decks hold
-    nets = sorted(set(csa_nets()) - {"vdd", "vss"} | {"d", "vgf", "vref", "vbl", "nbias"})
+    nets = sorted(set(csa_nets()) - {"vdd", "vss"} | {"d", "df", "vgf", "vref", "vbl", "nbias"})
     nodes = [node(net) for net in nets]
     probes = [f"print v({node})" for node in nodes] + [f"print {probe}" for probe in DETECTOR.values()]
     for name, path in AMPLIFIERS.items():
@@ -397,10 +397,11 @@ def csa_deck(header, cells, values):
         *[f"vhold_{net} {net} 0 dc {level(values, net):.9g}" for net in held],
 
         # Hold the feedback alone and sense its Mf current at in
-        "Xfeedback fin fout fpz fvgf 0 feedback",
+        "Xfeedback fin ffbout fpz fvgf 0 fpzf feedback",
         f"vfin fin 0 dc {level(values, 'in'):.9g} ac 0",
-        f"vfout fout 0 dc {level(values, 'csaout'):.9g}",
+        f"vfout ffbout 0 dc {level(values, 'csaout'):.9g}",
         f"vfpz fpz 0 dc {level(values, 'd'):.9g}",
+        f"vfpzf fpzf 0 dc {level(values, 'df'):.9g}",
         f"vfvgf fvgf 0 dc {level(values, 'vgf'):.9g}",
         "hfsense fsense 0 vfin 1",
         ".control",
@@ -470,7 +471,9 @@ def shaper_deck(header, netlist, values):
         if words[-1].lower() == "csa":
             continue
         top.append(" ".join("0" if word.lower() == "vss" else word for word in words))
-    bench = [line for line in detector_bench() if not line.lower().startswith(("xchannel", "xdet", ".nodeset"))]
+    # Keep the testbench's own lines, with its probes of channel nets moved to the top level
+    bench = [line.replace("xchannel.", "") for line in detector_bench()
+             if not line.lower().startswith(("xchannel", "xdet", ".nodeset"))]
     return header_lines("model shaper", header, netlist) + above + bench + top + [
         "Vdd vdd 0 {vdd}",
         f"vmodelin in 0 dc {level(values, 'in'):.9g}",
