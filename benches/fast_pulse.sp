@@ -33,6 +33,9 @@ if (base1 > 0) & (top1 > base1) & (base4 > 0) & (top4 > base4) & (t4 > 1100n)
   echo "fast_gain_mv_fc = $&fast_gain_mv_fc"
   echo "fast_pulse_mv = $&fast_pulse_mv"
   echo "fast_peaking_ns = $&fast_peaking_ns"
+
+  * waveform for the datasheet
+  wrdata fast_pulse.txt v(fout)
 else
   echo "fast pulse not measured"
 end

@@ -27,7 +27,8 @@ CORNER_LABELS = {
     "ff_hot": "ff, 1.26 V, 85 °C, bcs",
 }
 CROSSINGS = ("ff_hot_low", "ss_hot_bcs", "ss_cold_bcs", "ff_cold_wcs", "ff_hot_wcs")
-CROSSING_BENCHES = ("pulse", "noise", "linearity", "recovery", "loop_csa", "loop_int")
+CROSSING_BENCHES = ("pulse", "noise", "linearity", "recovery", "loop_csa", "loop_int", "fast_pulse", "fast_noise",
+                    "timing", "fast_recovery", "loop_fast")
 CROSSING_FIGURES = (
     ("noise", "enc_e", "ENC (e-)", ".0f"),
     ("pulse", "gain_mv_fc", "Gain (mV/fC)", ".1f"),
@@ -38,7 +39,30 @@ CROSSING_FIGURES = (
     ("loop_csa", "loopgain_5mhz_db", "CSA loop gain 5 MHz (dB)", ".1f"),
     ("loop_int", "pm1_deg", "integrator1 PM (°)", ".1f"),
     ("loop_int", "pm2_deg", "integrator2 PM (°)", ".1f"),
+    ("fast_pulse", "fast_gain_mv_fc", "Fast gain (mV/fC)", ".1f"),
+    ("fast_pulse", "fast_peaking_ns", "Fast peaking (ns)", ".1f"),
+    ("fast_noise", "fast_enc_e", "Fast ENC (e-)", ".0f"),
+    ("timing", "walk_ns", "Walk (ns)", ".1f"),
+    ("timing", "jitter_ns", "Jitter, estimate (ns)", ".2f"),
+    ("fast_recovery", "fast_recovery_us", "Fast recovery (µs)", ".2f"),
+    ("fast_recovery", "false_edges", "False hit edges", ".0f"),
+    ("loop_fast", "pm_holder_deg", "Holder PM (°)", ".1f"),
 )
+FAST_FIGURES = (
+    ("fast_pulse", "fast_baseline_v", "Baseline at `fout` (V)", ".3f"),
+    ("fast_pulse", "fast_gain_mv_fc", "Gain Gf at 1 fC (mV/fC)", ".1f"),
+    ("fast_pulse", "fast_peaking_ns", "Peaking time, 4 fC (ns)", ".1f"),
+    ("fast_noise", "fast_enc_e", "ENC, 20 pF (e-)", ".0f"),
+    ("fast_noise", "noise_hits_hz", "Noise hits at 1.5 fC, estimate (Hz)", ".1e"),
+    ("timing", "walk_ns", "Walk, 2 to 15 fC (ns)", ".1f"),
+    ("timing", "jitter_ns", "Jitter at 4 fC, estimate (ns)", ".2f"),
+    ("fast_recovery", "fast_recovery_us", "Recovery after 15 fC (µs)", ".2f"),
+    ("fast_recovery", "false_edges", "`hit` edges in 5 µs without charge", ".0f"),
+    ("fast_leakage", "fast_baseline_fc", "Baseline move, 0 to 50 nA (fC)", ".3f"),
+    ("loop_fast", "pm_holder_deg", "Holder loop phase margin (°)", ".1f"),
+    ("startup", "fast_startup_us", "Start-up of `fout` (µs)", ".0f"),
+)
+HIT_LINE = re.compile(r"^hit_(\d+)fc_ns$")
 CHARGE_LINE = re.compile(r"^charge\s+([-+0-9.eE]+)\s+fC:\s+height\s+([-+0-9.eE]+)\s+mV\s*$")
 PLOT_SIZE = (6.0, 3.6)
 PLOT_DPI = 100
@@ -210,6 +234,36 @@ def plot_corners(run, path):
     plot_waves(waves, path, "Shaped pulse for 4 fC at the five corners, pulse bench")
 
 
+def plot_fast_corners(run, path):
+    """4 fC pulses at fout, which the fast pulse bench starts at 1.1 us."""
+    figure_, axes = plt.subplots(figsize=PLOT_SIZE)
+    for corner in CORNERS:
+        time, fout = columns(bench_folder(run, "fast_pulse", corner) / "fast_pulse.txt", 2)[:2]
+        axes.plot((time - 1100e-9) * 1e9, fout * 1e3, label=CORNER_LABELS[corner])
+    axes.set_xlim(-20, 200)
+    finish(figure_, axes, "Time after the charge starts (ns)", "fout (mV)", path,
+           "Fast pulse for 4 fC at the five corners, fast_pulse bench")
+
+
+def hit_delays(run, corner):
+    """Charges and the times at which hit rose after the charge started, as the timing bench printed them."""
+    figures = figures_of(bench_folder(run, "timing", corner))
+    pairs = sorted((int(match.group(1)), value) for match, value in
+                   ((HIT_LINE.match(name), value) for name, value in figures.items()) if match)
+    if len(pairs) < 3:
+        raise DatasheetError(f"timing at {corner} printed {len(pairs)} hit times, too few for a walk curve")
+    return np.array(pairs, dtype=float).T
+
+
+def plot_walk(run, path):
+    figure_, axes = plt.subplots(figsize=PLOT_SIZE)
+    for corner in CORNERS:
+        charges, delays = hit_delays(run, corner)
+        axes.plot(charges, delays, marker="o", markersize=3, label=CORNER_LABELS[corner])
+    finish(figure_, axes, "Charge (fC)", "hit after the charge starts (ns)", path,
+           "Time of the hit edge against charge, threshold 1.5 fC above the fast baseline, timing bench")
+
+
 def plot_linearity(run, path):
     figure_, axes = plt.subplots(figsize=PLOT_SIZE)
     for corner in CORNERS:
@@ -277,6 +331,9 @@ def pin_table(run):
     base_v = per_corner(run, "pulse", "baseline_v")
     gain = per_corner(run, "pulse", "gain_mv_fc")
     peak_v = {corner: base_v[corner] + 15e-3 * gain[corner] for corner in CORNERS}
+    fast_v = per_corner(run, "fast_pulse", "fast_baseline_v")
+    vth_v = {corner: fast_v[corner] + 1.5e-3 * value
+             for corner, value in per_corner(run, "fast_pulse", "fast_gain_mv_fc").items()}
     rows = [
         ("in", "input", f"{in_v['tt']:.3f} V", f"{corner_range(in_v, '.3f')} V",
          "Strip through its series resistors. Holes arrive here, and the CSA holds it as a virtual ground."),
@@ -284,6 +341,11 @@ def pin_table(run):
          "Strip bias, through the 1.5 MΩ bias resistor, a few mV above in."),
         ("out", "output", f"{base_v['tt']:.3f} V baseline", f"{corner_range(base_v, '.3f')} V baseline, "
          f"{corner_range(peak_v, '.3f')} V at the 15 fC peak", "Rises from its baseline. Load 1 pF."),
+        ("fout", "output", f"{fast_v['tt']:.3f} V baseline", f"{corner_range(fast_v, '.3f')} V baseline",
+         "Fast pulse, brought out for test. Rises from a baseline held at vbl."),
+        ("vth", "input", f"{vth_v['tt']:.3f} V", f"{corner_range(vth_v, '.3f')} V",
+         "Threshold of the discriminator, vbl + Qth·Gf from the chip (1.5 fC here)."),
+        ("hit", "output", "0 V, vdd while `fout` is above `vth`", "", "CMOS, load 20 fF."),
         ("ibias", "input", f"{ibias_v['tt']:.3f} V", f"{corner_range(ibias_v, '.3f')} V",
          "10 µA reference current into the cell, from a source of 10 MΩ or more."),
         ("vdd", "supply", "1.20 V", "1.14 to 1.26 V", ""),
@@ -294,11 +356,20 @@ def pin_table(run):
     return "\n".join(lines)
 
 
+def fast_table(run):
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for bench, name, label, style in FAST_FIGURES:
+        cells = [f"{figure(run, bench, corner, name):{style}}" for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def power_table(records):
     folder = records / "power_split-tt" / "spec" / "power_split" / "tt"
     figures = figures_of(folder)
     blocks = [("Bias cell and reference", "bias_mw"), ("CSA, its boosters and follower", "csa_mw"),
-              ("integrator1", "integrator1_mw"), ("integrator2 with the vref and vbl buffers", "integrator2_mw")]
+              ("integrator1", "integrator1_mw"), ("integrator2 with the vref and vbl buffers", "integrator2_mw"),
+              ("Fast shaper, baseline holder and discriminator", "fast_mw")]
     for _, name in blocks + [("", "total_mw")]:
         if name not in figures:
             raise DatasheetError(f"{folder}/run.log printed no {name}")
@@ -464,7 +535,7 @@ resistor, 5 nA of leakage and 69.7 Ω of strip, cable and interconnect in series
 
 ## Pins
 
-Levels from the `csa_dc`, `bias_dc` and `pulse` benches of the sign-off run.
+Levels from the `csa_dc`, `bias_dc`, `pulse` and `fast_pulse` benches of the sign-off run.
 
 {pins}
 
@@ -528,6 +599,30 @@ The loop gain of the CSA from the `loop_csa` bench at the five corners.
 
 ![CSA loop gain](datasheet/loop_csa.png)
 
+## Fast path
+
+The fast path shapes the CSA's buffered output as CR-RC³ with about 40 ns of peaking time, holds its baseline at
+vbl and compares it with `vth` in the discriminator. `hit` rises when `fout` crosses `vth`, so its rising edge
+gives the time of the hit, and it falls when `fout` returns below `vth`. You set the threshold as
+`vth` = vbl + Qth·Gf, with Gf from the table below at the corner of operation. For Qth = 1.5 fC that is
+{vth_step:.0f} mV above the fast baseline at tt. Between channels the threshold spreads by {threshold_sigma:.3f} fC σ
+over {threshold_count} fixed-seed mismatch samples at tt (`threshold` bench), with its mean at
+{threshold_mean:.2f} fC.
+
+Every figure below is from the sign-off run, at the five corners. The noise-hit rate and the jitter are estimates
+from `.noise` at `fout`, because ngspice's transient analysis is noiseless. Their limits, and those of the other
+rows, are in the performance table above.
+
+{fast}
+
+![Fast pulse for 4 fC at the five corners](datasheet/fast_corners.png)
+
+The time of the `hit` edge after the charge starts, with the threshold 1.5 fC above the fast baseline, from the
+`timing` bench. The spread from 2 to 15 fC is the time walk, which the slow path's amplitude lets the chip
+correct.
+
+![Time walk against charge](datasheet/walk.png)
+
 ## Noise model
 
 {model}
@@ -557,6 +652,10 @@ The `supply` record (`make records`) steps the supply and reads the step at `out
 to the input.
 
 {supply}
+
+Noise between `vdd` and the detector's return therefore reaches the input as charge, {supply_fc:.1f} fC for every
+mV at tt. A step of only 10 µV on the supply gives the pulse of {supply_fc_10uv:.2f} fC, as large as the
+channel's own ENC of {enc_fc:.2f} fC at tt, so the supply and the detector's return must be kept together.
 
 ### Crossing corners
 
@@ -597,6 +696,10 @@ def write(sources, doc):
     baseline = sample_values(run, "baseline", "baseline_mv")
     plot_baseline(baseline, plots / "baseline.png")
     plot_bode(run, plots / "loop_csa.png")
+    plot_fast_corners(run, plots / "fast_corners.png")
+    plot_walk(run, plots / "walk.png")
+    threshold = sample_values(run, "threshold", "threshold_fc")
+    supply_fc = figure_from(sources.records / "supply-tt" / "spec" / "supply" / "tt", "supply", "tt", "step_fc_per_mv")
 
     # ENC against the detector, model and transistors
     model = model_results(run)
@@ -618,6 +721,11 @@ def write(sources, doc):
         enc_points=", ".join(f"{enc:.0f} e- at {cdet:.0f} pF" for cdet, enc in points),
         baseline_mean=baseline.mean(), baseline_sigma=baseline.std(ddof=1), baseline_count=len(baseline),
         model=model_section(model, curves),
+        fast=fast_table(run),
+        vth_step=1.5 * figure(run, "fast_pulse", "tt", "fast_gain_mv_fc"),
+        threshold_sigma=threshold.std(ddof=1), threshold_mean=threshold.mean(), threshold_count=len(threshold),
+        supply_fc=abs(supply_fc), supply_fc_10uv=abs(supply_fc) * 0.01,
+        enc_fc=figure(run, "noise", "tt", "enc_e") * 1.602176634e-4,
         areas=area_table(read_areas(sources.areas)),
         leakage=leakage_table(sources.records),
         supply=supply_table(sources.records),

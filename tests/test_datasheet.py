@@ -47,3 +47,25 @@ def test_model_table_without_sweep_fails(tmp_path):
         (folder / "model.json").write_text('{"enc_model_e": 700, "enc_noise_e": 702}\n')
     with pytest.raises(datasheet.DatasheetError, match="has no cdet_pf"):
         datasheet.model_results(tmp_path)
+
+
+def timing_run(tmp_path, text):
+    folder = tmp_path / "spec" / "timing" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+    return tmp_path
+
+
+# Check that the hit times are read against their charges in charge order
+def test_hit_delays_are_sorted_by_charge(tmp_path):
+    run = timing_run(tmp_path, "hit_15fc_ns = 9.5\nhit_2fc_ns = 21.0\nwalk_ns = 11.5\nhit_4fc_ns = 14.25\n")
+    charges, delays = datasheet.hit_delays(run, "tt")
+    assert list(charges) == [2.0, 4.0, 15.0]
+    assert list(delays) == [21.0, 14.25, 9.5]
+
+
+# Check that a timing log with too few hit times is refused
+def test_too_few_hit_times_fail(tmp_path):
+    run = timing_run(tmp_path, "hit_2fc_ns = 21.0\nno hit edge for 3 fC\n")
+    with pytest.raises(datasheet.DatasheetError, match="1 hit times"):
+        datasheet.hit_delays(run, "tt")
