@@ -33,14 +33,14 @@ set num_threads=1
 save v(inp) v(inn) v(hit) v(vdd) i(vdisc)
 save v(xdut.tail1) v(xdut.left1) v(xdut.right1) v(xdut.tail2) v(xdut.left2) v(xdut.right2) v(xdut.pout) v(xdut.stage)
 
-* levels at rest, inp 30 mV below the threshold
+* read the levels at rest, inp 30 mV below the threshold
 op
 foreach node tail1 left1 right1 tail2 left2 right2 pout stage
   let level = v(xdut.$node)
   echo "{$node}_v = $&level"
 end
 
-* trip points on the triangle
+* find the trip points on the triangle
 * The step is held to 1 ns, because a coarser step stalls on the edge in one mismatch sample.
 tran 1n 4.2u 0 1n
 meas tran supply avg v(vdd) from=0.1u to=0.2u

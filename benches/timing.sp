@@ -11,7 +11,7 @@ Iq 0 strip dc 0 ac 1 PULSE(0 {qfc*1e-15/10e-9} 100n 1n 1n 9n 1)
 set num_threads=1
 save v(fout) v(hit) v(vth) v(vdd) v(xchannel.vbl)
 
-* fast baseline and gain from 1 fC
+* measure the fast baseline and gain with 1 fC
 tran 0.1n 400n 0 0.5n
 meas tran supply avg v(vdd) from=50n to=100n
 meas tran base avg v(fout) from=50n to=100n
@@ -21,12 +21,15 @@ let gain = top - base
 let step = base + 1.5*gain - level
 let half = 0.5*supply
 set half = "$&half"
+set base = "$&base"
 let fast_gain_mv_fc = 1000*gain
 let vth_step_mv = 1000*step
 echo "fast_gain_mv_fc = $&fast_gain_mv_fc"
 echo "vth_step_mv = $&vth_step_mv"
 
-* threshold at 1.5 fC above the fast baseline
+* set the threshold 1.5 fC above the fast baseline and time hit for each charge
+* Each run checks its baseline against the first, because a failed operating point falls back
+* to a transient one, which leaves the slow holder off its level.
 alterparam vthstep = $&step
 set first = 1
 set last = 0
@@ -36,10 +39,12 @@ foreach charge 2 3 4 6 10 15
   reset
   tran 0.1n 400n 0 0.2n
   let idle = 1
+  let rest = -1
   let rising = -1
   meas tran idle max v(hit) from=50n to=100n
+  meas tran rest avg v(fout) from=50n to=100n
   meas tran rising when v(hit)=$half rise=1 from=100n
-  if (rising > 0) & (idle < $half)
+  if (rising > 0) & (idle < $half) & (abs(rest - $base) < 1m)
     let delay_ns = 1e9*(rising - 100n)
     echo "hit_{$charge}fc_ns = $&delay_ns"
     let earliest = $first
@@ -51,11 +56,11 @@ foreach charge 2 3 4 6 10 15
       set last = "$&rising"
     end
   else
-    echo "no hit edge for $charge fC"
+    echo "no hit edge for $charge fC, or fout left its baseline"
     set missing = 1
   end
 
-  * slope of fout where it crosses the threshold at 4 fC
+  * take the slope of fout where it crosses the threshold at 4 fC
   if $charge = 4
     let slope = deriv(v(fout))
     let crossing = -1
@@ -73,7 +78,7 @@ if $missing = 0
   echo "walk_ns = $&walk_ns"
 end
 
-* rms noise at fout over the slope at the crossing, an estimate because the transient is noiseless
+* divide the rms noise at fout by that slope, an estimate because the transient is noiseless
 noise v(fout) Iq dec 20 1k 1g
 let rms = onoise_total
 if $steepness > 0

@@ -381,3 +381,6 @@ Delay of 14.5 ns with a larger comparator pair
 Timestep too small at the trip point
   In one of 30 samples the triangle run stopped at the rising trip point with "Timestep too small" at ``xbias.pmasterc``, with a 5 ns largest step. The same sample ran with a 1 ns largest step, which the bench now uses.
 
+
+Threshold of 1.18 fC in one sample
+  In 30 samples of ``threshold`` one sample gave 1.18 fC, with ``hit`` tripping while ``vth`` was still 14.6 mV above the baseline of the 1 fC run. The ramp's run had changed the threshold source into a PWL source with ``alter``, its operating point failed every stepping method, and ngspice fell back to a transient operating point, which left ``fout`` 15 mV high and drifting with the slow holder. The same sample converged by source stepping when only parameters changed between the runs. The ramp is now a current into ``vth`` set by a parameter, and each run of ``timing``, ``threshold`` and ``fast_recovery`` compares its baseline with that of the first run and prints no figure when they differ by 1 mV or more.

@@ -36,6 +36,22 @@ A CR-RC³ fast path for timing taps the CSA's buffered output `csabuf`. Cdf (fou
 
 Each figure comes from `signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic` with BENCH `fast_pulse`, `fast_noise`, `fast_leakage`, `loop_fast` and `startup`. The holder loop is faster than the tens of µs that the plan asks for, because its OTA must slew its hold capacitor within the start-up row (design notes).
 
+### Discriminator and timing
+
+`discriminator` drives `hit` high while `fout` is above `vth`. A PMOS pair with rppd loads (a gain near 5) takes its inputs anywhere from vbl to the supply, a small PMOS comparator with NMOS diodes and a mirror follows, and two inverters drive the 20 fF of the hit line. A current of about 0.6 µA, which `hit` steers into the preamplifier's side that is ahead, gives about 4.5 mV of hysteresis. The chip sets `vth` to vbl plus 1.5 fC times the fast gain, so the `timing`, `threshold` and `fast_recovery` benches first measure the fast baseline and gain with 1 fC and set `vthstep` in the same way.
+
+| Discriminator and timing, schematic | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Delay at 10 mV beyond the trip point (ns) | 8.15 | 9.06 | 7.99 | 7.51 | 8.69 | |
+| Hysteresis (mV) | 4.59 | 4.97 | 3.87 | 4.48 | 5.44 | |
+| Discriminator supply current (µA) | 45.8 | 43.4 | 47.8 | 48.6 | 45.1 | |
+| Walk, 2 to 15 fC (ns) | 14.36 | 17.01 | 16.52 | 12.19 | 13.05 | at most 25 |
+| Jitter at 4 fC, estimated from .noise (ns) | 0.76 | 0.87 | 0.87 | 0.78 | 0.71 | at most 2 |
+| Fast recovery after 15 fC (µs) | 0.535 | 0.561 | 0.538 | 0.468 | 0.193 | at most 1 |
+| False `hit` edges over 5 µs | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The first three rows come from `signoff sim signoff/bodrin.toml discriminator --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --schematic`, the others from the same command with `timing fast_recovery --samples 0 -j 2`. Over 30 mismatch samples at tt (`--samples 30`) the discriminator's offset has a sigma of 1.29 mV, against 2 mV allowed, and the threshold referred to the input, with `vth` at vbl plus 1.5 fC times each sample's fast gain, has a sigma of 0.084 fC against 0.15 fC allowed (`threshold`, 1.38 to 1.82 fC). Its spread comes mostly from the fast baseline, whose sigma is 5.9 mV.
+
 ## Channel model
 
 The Python model (`bodrin/model.py`) writes ENC² as the sum of series white, 1/f and parallel terms, each weighted by the transfer function of the whole chain from the strip current to `out`. Series terms scale with the square of CT, the detector capacitance plus the CSA's input capacitance and Cf, except the strip, cable and interconnect resistors, which see the detector capacitance alone. The gate resistor line of the NMOS input reaches `in` both through Cc and through M6, so it is kept as a spectrum. The shaper's op-amps, resistors and buffers, the bias cell and the Mpz copies are read at `out`.
@@ -91,7 +107,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, xsche
 
 | Path | Contents |
 |---|---|
-| `cells/` | One file a block. Leaf cells as xschem schematics: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`, `fastshaper`, `fastholder`. Levels above as SPICE subcircuits: `integrator1`, `integrator2`, `channel`. |
+| `cells/` | One file a block. Leaf cells as xschem schematics: `csa`, `feedback`, `differentiator`, `opamp`, `buffer` (vbl), `refbuffer` (vref), `bias`, `fastshaper`, `fastholder`, `discriminator`. Levels above as SPICE subcircuits: `integrator1`, `integrator2`, `channel`. |
 | `benches/` | One ngspice testbench a figure group, the detector model and the noise-contributor ranking. |
 | `bodrin/` | The input-transistor budget (EKV fit, shaper weights, simulator runs and the search), the noise model and its bench, the finger merging of extracted netlists, the mismatch statistics and the datasheet writer. |
 | `layout/` | The Magic scripts that draw `csa` and `feedback`, and the configuration for Magic's own extraction of them. |
