@@ -196,33 +196,33 @@ Layout of the CSA core and its feedback
 
 ``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. Each script holds a table of its devices and places them in rows.
 
-In ``feedback``, Mf and the ten Mpz copies (2/5 µm) stand in one row, five copies on each side of Mf, with a shorted dummy at each end, and Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %), so the schematic keeps one XCc. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %. The gate resistor is eleven rhigh segments of 83 µm in series (XRg1 to XRg11, about 2.7 MΩ), which LVS matches one by one against the schematic's. They stand in one guard ring to the right of the PMOS well, under the top of the coupling capacitor, and a 26 µm Metal4 riser beside the ring takes the ``gco`` end to the ``gco`` bus. Each joint carries a label with its schematic net name (``rg1`` to ``rg10``), so the merged netlist names every segment after its schematic device.
+In ``feedback``, Mf, the ten Mpz copies and the four fast Mpzf copies (all 2/5 µm) stand in one row with a shorted dummy at each end. Five Mpz copies stand on each side of Mf and two Mpzf copies outside them on each side, so each group is centred on Mf and the slow copies keep their places next to it. The ``pz`` bus runs under the row, the ``in`` bus under it, and the ``pzf`` bus under the substrate tap, which the fast drains reach on narrow Metal2. Grounded Metal3 lines on both sides of the ``in`` bus shield it from ``pz`` and ``pzf`` (see the entry on the fast copies below). Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %), so the schematic keeps one XCc. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %. The gate resistor is eleven rhigh segments of 83 µm in series (XRg1 to XRg11, about 2.7 MΩ), which LVS matches one by one against the schematic's. They stand in one guard ring to the right of the PMOS well, under the top of the coupling capacitor, and a 26 µm Metal4 riser beside the ring takes the ``gco`` end to the ``gco`` bus. Each joint carries a label with its schematic net name (``rg1`` to ``rg10``), so the merged netlist names every segment after its schematic device.
 
-``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (66 devices and 17 ports in ``csa``, 12 devices and 5 ports in ``feedback``), and ``pm_csa`` is 77.8° or more at every corner on the extracted netlists.
+``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (66 devices and 17 ports in ``csa``, 16 devices and 6 ports in ``feedback``), and ``pm_csa`` is 79.4° or more at every corner on the extracted netlists.
 
 ====================================  =============  ==============
 Figure (``signoff run``, extraction)  ``csa``        ``feedback``
 ====================================  =============  ==============
-Size                                  161 × 271 µm   45.6 × 10.9 µm
-Area (``area_um2``)                   43760 µm²      497 µm²
-Wiring capacitance (``wiring_fF``)    4750 fF        32.4 fF
+Size                                  161 × 271 µm   55.4 × 12.3 µm
+Area (``area_um2``)                   43760 µm²      683 µm²
+Wiring capacitance (``wiring_fF``)    4750 fF        51.7 fF
 ====================================  =============  ==============
 
 The input net is wired short because its capacitance adds to the detector's in the noise. M1's gate straps are joined by two 1 µm risers, and one of them runs on up to the capacitor's top plates, which face away from the substrate. Magic's netlist (``make extract``) gives ``in`` 313 fF of wiring capacitance in ``csa``: 168 fF to ``vdd`` and 20 fF to ``vss``, so 188 fF to AC ground, with 91 fF to ``d1`` and 34 fF to ``gco``. A third riser over M1 added 14 fF.
 
-``loop_csa`` on the extracted cells (``signoff sim signoff/csa.toml loop_csa --corner CORNER``) against the schematic (the same with ``--schematic``):
+``loop_csa`` on the extracted cells (``signoff sim signoff/bodrin.toml loop_csa --corner CORNER``, which ``signoff run signoff/csa.toml`` repeats) against the schematic (the same with ``--schematic``), both with the four fast copies:
 
 =========================  ==========  ================  ==============  ====================
 Figure                     tt          tt, schematic     ff_hot          ff_hot, schematic
 =========================  ==========  ================  ==============  ====================
-``pm_deg``                 79.11       85.87             79.64           86.08
-``ugf_mhz``                39.81       45.41             32.35           36.51
-``loopgain_5mhz_db``       18.54       19.36             16.75           17.47
-``b1_pm_deg``              65.57       67.73             65.10           66.84
-``b2_pm_deg``              62.95       65.05             62.27           64.40
+``pm_deg``                 80.93       87.26             81.80           87.79
+``ugf_mhz``                38.69       43.64             31.12           34.71
+``loopgain_5mhz_db``       18.13       18.74             16.25           16.73
+``b1_pm_deg``              65.49       67.64             65.04           66.74
+``b2_pm_deg``              67.61       69.46             66.62           68.55
 =========================  ==========  ================  ==============  ====================
 
-The wiring lowers the crossover by 11 to 12 % and costs 6° to 7° of CSA margin and about 2° in each booster loop. ``b2_pm_deg`` keeps only 2.27° above its 60° row at ff_hot, and ``loopgain_5mhz_db`` 0.75 dB above its 16 dB row. Of the channel benches, only ``noise`` at tt and ff_hot and ``startup`` at tt were run on the present extraction (see the last entry below).
+The wiring lowers the crossover by 10 to 11 % and costs about 6° of CSA margin and 2° in each booster loop. ``loopgain_5mhz_db`` keeps only 0.25 dB above its 16 dB row at ff_hot. Before the fast copies it was 16.75 dB there, and the schematic alone loses 0.74 dB to the copies' capacitance at ``out``. Of the channel benches, only ``noise`` at tt and ff_hot and ``startup`` at tt were run on the present extraction (see the last entry below).
 
 The LVS check of ``feedback`` is tested by a planted fault (``tests/faults/mpz_drain_to_in.patch``), which wires one Mpz drain to ``in``. ``signoff run signoff/csa.toml`` reports it in its faults stage as caught by ``lvs:feedback``.
 
@@ -230,6 +230,9 @@ The entries below were met while bringing both cells to zero DRC errors and an L
 
 Feedback dummies counted by LVS
   The first feedback row shared every gate contact strip, so each end dummy had its gate on ``vgf`` and its drain and source on ``out``, and LVS counted it as a device that the schematic does not have. Each dummy now has its own gate, one poly space further out, tied with its drain and source to the substrate tap, and LVS drops it.
+
+Fast copies coupled to the input net
+  With the four Mpzf copies first drawn at the ends of the row and the ``pzf`` bus 0.7 µm under the ``in`` bus, ``loopgain_5mhz_db`` fell to 15.92 dB at ff_hot against its 16 dB row (``loop_csa`` on the extracted cells), while the extracted CSA with the feedback schematic gave 16.36 dB. Magic's netlist of ``feedback`` had 1.33 fF from ``in`` to ``pzf`` and 0.74 fF to ``pz``. Both nodes follow ``outb`` through Cdf and Cpz, so this coupling is a second feedback path beside Cf that the loop probe does not open, and with those two capacitors removed the bench gave 16.32 dB. The ``pzf`` bus now runs under the substrate tap, the fast drains cross the ``in`` bus on 0.3 µm Metal2, and grounded Metal3 lines on both sides of the ``in`` bus bring the coupling to 0.22 fF (``pzf``) and 0.25 fF (``pz``). The loop gain at 5 MHz is 16.25 dB at ff_hot, and ``in`` gains 4.4 fF to ground, which is negligible against the detector.
 
 Resistors missing in LVS
   Magic writes its rppd cells without the EXTBlock marker (111/0), so LVS found no resistor in the CSA. ``make layout`` adds EXTBlock over each rppd's poly, grown by 0.18 µm, after Magic has written the GDS (``layout/extblock.py``). An rhigh also lacks nSD (7/0), and Magic's GDS input reads a resistor without nSD as rppd. The script adds nSD over the same area as EXTBlock on every rhigh, as the kit's rule Rhi.c asks.
@@ -256,7 +259,7 @@ The bias cell beside the drawn blocks
   Listed in ``signoff/csa.toml`` as a cell with an empty layout, the undrawn bias cell made ``pm_csa`` count as a schematic row ("bias has no layout yet"). The configuration includes the bias netlist (now ``build/xschem/bias.spice``) through ``[spice] include`` instead, so the row is judged on the extracted CSA and feedback with the bias schematic beside them.
 
 Channel benches slowed by one transistor a finger
-  On the earlier drawing of the CSA, before the NMOS input, Magic wrote every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against 8.1 s and 11.3 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices then, and 47 from 999 transistors on the present drawing). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. On Magic's netlist those probes found no device, and ``csa_dc`` failed at tt and in all 30 samples because ``m1_a`` and ``m3_vdsat`` read exactly 0. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt, each timed beside one other run, and the whole of ``signoff run signoff/bodrin.toml`` takes 634 s on two cores. ``feedback`` is simulated as Magic extracts it, because it holds only 13 transistors.
+  On the earlier drawing of the CSA, before the NMOS input, Magic wrote every finger as its own transistor, 918 in ``csa``, so ``pulse`` on the extracted CSA took 52 s and ``noise`` 78 s at tt, against 8.1 s and 11.3 s on the schematic. ``make extract`` takes Magic's netlist (``signoff extract layout/extract.toml csa``) and writes ``build/merged/csa.spice``, in which each set of parallel fingers of one size is one device with ``m`` fingers (39 devices then, and 47 from 999 transistors on the present drawing). A merged device takes the name of its schematic device where both are alone on their nets, so probes such as ``@n.xcsa.xm1.nsg13_lv_pmos[ids]`` in ``csa_dc`` find it. On Magic's netlist those probes found no device, and ``csa_dc`` failed at tt and in all 30 samples because ``m1_a`` and ``m3_vdsat`` read exactly 0. The wiring capacitors are copied unchanged, 4313 fF in all (277 fF on ``in``, 62 fF on ``out``, 1165 fF on ``fold``), and the junction areas on every net are the same as in Magic's netlist. Both configurations name the file as the ``extracted`` netlist of ``csa``, and the sign-off checks it against the schematic and against Magic's capacitance. ``pulse`` then takes 13.5 s and ``noise`` 16.7 s at tt, each timed beside one other run, and the whole of ``signoff run signoff/bodrin.toml`` takes 634 s on two cores. ``feedback`` is simulated as Magic extracts it, because it holds only 17 transistors.
 
   Magic's own ``ext2spice merge`` was not used. It writes the first finger's junction areas under ``M``, and Magic gives the leftover diffusion of a net to one finger, so the merged netlist held 2.4 times the junction area of ``d1`` and 4.3 times that of ``sink``. ``bodrin.merge`` sums the areas of every finger on its own drain and source nets and divides them by the count. With ``m`` and the kit's subcircuit, a merged device gives the same current, admittance and noise as its fingers side by side to 10 digits. Written as one device with ``ng`` fingers and the total width instead, M1's drain admittance at 100 MHz came out 2 % lower.
 

@@ -8,13 +8,14 @@ The input transistor is sized analytically. The EKV transconductance interpolati
  strip ─ 42 + 12.7 + 15 Ω ─ in ─┬─[csa]── csaout ─ follower ─ csabuf ─ Rb ─┬─ Cpz ──┬── d ── Rd ── sum ─[integrator1]─ v1 ─[integrator2]─ out
  20 pF, 1.5 MΩ to vref,         │   ▲                                   MOS cap       │                 inverting, Rf1 ∥ Cf1     vbl + G2·(v1 − vref)
  5 nA leakage                   └─[feedback: Mf ∥ Cf]                                 │                                          buffered vref and vbl
-                                     └── 10 copies of Mf ─────────────────────────────┘
+                                     ├── 10 copies of Mf ─────────────────────────────┘
+                                     └── 4 fast copies of Mf ── pzf (fast path's CR node)
  ibias ─[bias]─ CSA biases, vgf, vref, vbl, nbias ─► every block
 ```
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply and bias, the power by block, the specification table at the five corners, the main curves, the noise model's tables and the records outside the specification, each from the run that it names. `make datasheet` writes it. The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply and bias, the power by block, the specification table at the five corners, the main curves, the noise model's tables and the records outside the specification, each from the run that it names. `make datasheet` writes it. The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic. `csa` holds 66 devices in 161 × 271 µm, and `feedback` holds 16 (Mf, Cf, ten slow and four fast pole-zero copies) in 55.4 × 12.3 µm.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons and figures in `signoff/pending`. The design review table, `doc/design_review.rst`, lists each finding of the plan's review with the run that covers it, and `doc/design_notes.rst` records each design failure with its cause and fix.
 
