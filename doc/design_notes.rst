@@ -179,6 +179,26 @@ Attempt 3, an AC-coupled NMOS input and a buffered CSA output
 
   At ff_hot the largest contributors are the strip resistor (440 e-), M1 (402 e-), the interconnect and cable resistors (263 and 242 e-) and the NMOS input (216 e-). M1 and the NMOS input together give 456 e- against 641 e- from M1 alone in attempt 1, and everything but the detector and the input devices about 380 e- against 500 e-. The 3.6 MΩ bias resistor was chosen for the start-up: at 5.4 MΩ the NMOS gate settled in 388 µs at tt, beyond the start-up row.
 
+Attempt 4, a larger gate resistor with a start-up switch
+  The gate resistor of the NMOS input gives about 176 e- at tt, and its current noise falls only with a larger resistance. The channel benches were run with the fast shaper, its baseline holder and the discriminator left out of ``channel`` and ``df`` loaded by 0.42 pF from ``csabuf`` and 24 kΩ to ``vref``, because those cells are not built yet. Both columns of the table below come from that set-up on the extracted CSA and feedback, so the difference is the change's own.
+
+  Start-up is slow because Cc must take about 5.4 pC (10 pF at 0.54 V, tt) after power-up. ``in`` charges through the detector's 1.5 MΩ, the CSA output stays at the supply for up to 150 µs, and the rise of ``in`` lifts ``gco`` through Cc to 220 mV above ``vco`` at tt (125 mV at ss_cold). The charge then flows through the gate resistor, with ``gco`` settling at a time constant of 47 to 74 µs. ``out`` moves by about 0.45 mV for each mV that ``gco`` stands off its operating point (tt and ss_hot), because ``in`` follows ``gco`` by about 0.3 and the change of current in the 1.5 MΩ reaches the pole-zero copies, so ``gco`` must settle to about 4 mV. That takes about four time constants, and every extra ohm of linear resistance lengthens each one (``gco``, ``in`` and ``out`` printed at fixed times in a copy of the ``startup`` deck). A MOS pseudo-resistor was not tried, because ``gco`` carries about 0.9 nA of leakage at ff_hot (2.33 mV across 2.7 MΩ in the operating point). Through a resistance in the GΩ range the gate would settle far from ``vco``, and at 10 MΩ ``vref`` − ``in`` already reaches 15.3 mV at ff_hot against the 15 mV row.
+
+  The candidate doubles the segments to 166 µm (about 5.4 MΩ) and adds a start-up switch. A 0.5/1 µm PMOS compares the CSA output with vdd against a 0.5/8 µm NMOS load on ``nbias``, and an inverter drives a 1/0.5 µm NMOS from ``vco`` to ``gco``. While the CSA output sits at the supply, the switch holds ``gco`` at ``vco``, so Cc charges from the ``in`` side. The switch opens as the CSA comes into regulation, and ``gco`` is then within 2.3 mV of ``vco``. At ff_hot the leakage holds its operating point 4.6 mV above ``vco``. At the operating point the inverter output is below 6 µV, so the switch is off. It adds one small gate to the CSA output. ``vref`` − ``in`` is 9.04 mV at tt and 13.07 mV at ff_hot.
+
+  ===================================  =====  ======  =======  =======  ======
+  Stand-in channel, extracted CSA      tt     ss_hot  ss_cold  ff_cold  ff_hot
+  ===================================  =====  ======  =======  =======  ======
+  ENC, 2.7 MΩ (e-)                     700.0  740.0   601.7    675.1    826.3
+  ENC, 5.4 MΩ and switch (e-)          684.5  737.3   602.3    674.1    820.0
+  Start-up, 2.7 MΩ (µs)                244.7  265.5   158.7    208.9    203.6
+  Start-up, 5.4 MΩ and switch (µs)     194.5  196.0   198.5    184.3    185.9
+  ===================================  =====  ======  =======  =======  ======
+
+  The 2.7 MΩ rows are ``signoff sim signoff/bodrin.toml noise`` and ``startup`` at each corner. The candidate's rows are the same decks run on the extracted CSA netlist with the five devices and the longer segments written in by hand, without wiring for them. At 10 MΩ with the switch, ENC was 683.4 e- at tt, 1 e- less than at 5.4 MΩ.
+
+  The candidate meets 690 e- at tt and starts up within 200 µs at every corner, but it is not yet part of the design. The schematic, the layout of the longer line and the five devices, ``make extract``, ``pm_csa`` and ``loop_csa`` with the added gate on the CSA output, the ``model`` bench and the ``recovery`` and ``linearity`` benches with the switch present were not done. The schematic of ``csa`` and its layout keep the 2.7 MΩ line, and the stretch row stays in the pending list.
+
 vref buffer margin at the crossing corners
   At ff, 1.26 V, −20 °C with wcs passives (``make crossings``), the vref buffer's loop had 45.2° of phase margin (``loop_int``), against 61.8° at ff_cold with typical passives. The margin there hangs on the zero resistor, which is rppd and larger at wcs: a 1.4 kΩ zero alone gave 75.3° at that crossing, but only 62.3° at ff_cold. The zero resistor went from about 2.1 to 1.4 kΩ and the Miller capacitor from 1.8 to 2.2 pF. The loop now has 67.4° or more at the five corners and 66.3° or more at the crossings, and the disturbance of a 15 fC pulse rose from 0.74 to 0.78 mV at ff_hot. A 2.7 pF Miller capacitor gave more margin but 1.05 mV at ss, 1.14 V, 85 °C with bcs passives.
 
