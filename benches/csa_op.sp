@@ -37,7 +37,7 @@ foreach net in out outb b1 b2 pz vgf vco vsink vcascp vload vfold vloadc vfollow
   let level = v({$net})
   echo "{$net}_v = $&level"
 end
-foreach net gco d1 fold sink load loadc b1s b1t b1d b2a b2b b2s b2t b2d
+foreach net gco d1 fold sink load loadc b1s b1t b1d b2a b2b b2s b2t b2d sense hold
   let level = v(xcsa.{$net})
   echo "{$net}_v = $&level"
 end

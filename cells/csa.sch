@@ -161,9 +161,10 @@ C {lab_pin.sym} 1100 -1000 0 0 {name=l30 lab=gco}
 
 T {Coupling capacitor and gate bias} 1260 -1260 0 0 0.5 0.5 {}
 T {Cc: about 10 pF, large against the 1.4 pF of the NMOS gates, so the gate follows in.} 1260 -1200 0 0 0.2 0.2 {layer=8}
-T {Rg: about 2.7 Mohm in eleven segments from the NMOS input level of the bias cell.
-Its current noise moves the NMOS gate, which the loop refers to in. After power-up, gco and in settle together
-about twice as slowly as Rg Cc, and rhigh rises by 11 % at -20 C, so 3.6 Mohm took 336 us at ss and cold.
+T {Rg: about 5.4 Mohm in eleven segments from the NMOS input level of the bias cell.
+Its current noise moves the NMOS gate, which the loop refers to in, and falls as Rg grows.
+After power-up, gco settles about twice as slowly as Rg Cc, so the start-up switch holds it at vco
+until the CSA leaves the supply.
 rhigh rather than rppd, because the substrate capacitance along a line five times longer makes the segments
 near gco act as a much smaller resistor in the shaper's band.} 1500 -1160 0 0 0.2 0.2 {layer=8}
 N 1300 -1030 1300 -1080 {lab=in}
@@ -173,37 +174,37 @@ N 1300 -970 1300 -900 {lab=gco}
 N 1300 -900 1410 -900 {lab=gco}
 C {lab_pin.sym} 1300 -900 0 0 {name=l32 lab=gco}
 T {gco 0.270 V} 1180 -880 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/rhigh.sym} 1440 -900 1 1 {name=Rg11 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1440 -900 1 1 {name=Rg11 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 1470 -900 1550 -900 {lab=rg10}
 C {lab_pin.sym} 1510 -900 0 1 {name=l33 lab=rg10}
-C {sg13g2_pr/rhigh.sym} 1580 -900 1 1 {name=Rg10 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1580 -900 1 1 {name=Rg10 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 1610 -900 1690 -900 {lab=rg9}
 C {lab_pin.sym} 1650 -900 0 1 {name=l34 lab=rg9}
-C {sg13g2_pr/rhigh.sym} 1720 -900 1 1 {name=Rg9 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1720 -900 1 1 {name=Rg9 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 1750 -900 1830 -900 {lab=rg8}
 C {lab_pin.sym} 1790 -900 0 1 {name=l35 lab=rg8}
-C {sg13g2_pr/rhigh.sym} 1860 -900 1 1 {name=Rg8 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1860 -900 1 1 {name=Rg8 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 1890 -900 1970 -900 {lab=rg7}
 C {lab_pin.sym} 1930 -900 0 1 {name=l36 lab=rg7}
-C {sg13g2_pr/rhigh.sym} 2000 -900 1 1 {name=Rg7 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 -900 1 1 {name=Rg7 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2030 -900 2110 -900 {lab=rg6}
 C {lab_pin.sym} 2070 -900 0 1 {name=l37 lab=rg6}
-C {sg13g2_pr/rhigh.sym} 2140 -900 1 1 {name=Rg6 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2140 -900 1 1 {name=Rg6 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2170 -900 2250 -900 {lab=rg5}
 C {lab_pin.sym} 2210 -900 0 1 {name=l38 lab=rg5}
-C {sg13g2_pr/rhigh.sym} 2280 -900 1 1 {name=Rg5 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2280 -900 1 1 {name=Rg5 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2310 -900 2390 -900 {lab=rg4}
 C {lab_pin.sym} 2350 -900 0 1 {name=l39 lab=rg4}
-C {sg13g2_pr/rhigh.sym} 2420 -900 1 1 {name=Rg4 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2420 -900 1 1 {name=Rg4 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2450 -900 2530 -900 {lab=rg3}
 C {lab_pin.sym} 2490 -900 0 1 {name=l40 lab=rg3}
-C {sg13g2_pr/rhigh.sym} 2560 -900 1 1 {name=Rg3 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2560 -900 1 1 {name=Rg3 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2590 -900 2670 -900 {lab=rg2}
 C {lab_pin.sym} 2630 -900 0 1 {name=l41 lab=rg2}
-C {sg13g2_pr/rhigh.sym} 2700 -900 1 1 {name=Rg2 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2700 -900 1 1 {name=Rg2 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2730 -900 2810 -900 {lab=rg1}
 C {lab_pin.sym} 2770 -900 0 1 {name=l42 lab=rg1}
-C {sg13g2_pr/rhigh.sym} 2840 -900 1 1 {name=Rg1 w=0.5u l=83u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2840 -900 1 1 {name=Rg1 w=0.5u l=166u model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2870 -900 2940 -900 {lab=vco}
 C {lab_pin.sym} 2940 -900 0 1 {name=l43 lab=vco}
 T {vco 0.269 V, no DC current in Rg} 2960 -890 0 0 0.25 0.25 {layer=4}
@@ -439,3 +440,43 @@ Tail Mb2t: 20 uA, an 8/68 copy of the load source.
 Pair Mb2a, Mb2b and mirror Mb2m, Mb2o: output on the side of the sensed node,
 small because their noise hardly reaches out.
 Cc4: about 0.48 pF, for 65 degrees or more in the booster loop with the extracted wiring.} 1860 -150 0 0 0.2 0.2 {layer=8}
+
+T {Start-up switch} 3200 -1400 0 0 0.5 0.5 {}
+T {Holds gco at vco while out sits at the supply after power-up, so that Cc charges from the in side
+instead of through Rg. It opens as the CSA comes into regulation and stays open during a pulse,
+because out only falls then.
+Msense: small, because its gate is the only load that the switch adds to out inside the CSA loop.
+It beats Msenseload, a weak copy of the op-amp bias device, once out is about a threshold below vdd.
+Mholdp, Mholdn: inverter, hold low at rest.
+Mhold: off at rest with its gate at vss, so it adds only its junction leakage to gco.} 3200 -1360 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1100 0 0 {name=Msense l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 -1100 0 0 {name=l130 lab=out}
+C {lab_pin.sym} 3320 -1100 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 3320 -1130 0 1 {name=l132 lab=vdd}
+N 3320 -1070 3320 -990 {lab=sense}
+N 3320 -1030 3440 -1030 {lab=sense}
+N 3440 -1100 3440 -960 {lab=sense}
+N 3440 -1100 3480 -1100 {lab=sense}
+N 3440 -960 3480 -960 {lab=sense}
+C {lab_pin.sym} 3380 -1030 0 1 {name=l133 lab=sense}
+T {sense 1.144 V} 3340 -1060 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -960 0 0 {name=Msenseload l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 -960 0 0 {name=l134 lab=nbias}
+C {lab_pin.sym} 3320 -960 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 3320 -930 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -1100 0 0 {name=Mholdp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -1100 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 3520 -1130 0 1 {name=l138 lab=vdd}
+N 3520 -1070 3520 -990 {lab=hold}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -960 0 0 {name=Mholdn l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -960 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 3520 -930 0 1 {name=l140 lab=vss}
+N 3520 -1030 3640 -1030 {lab=hold}
+N 3640 -1030 3640 -960 {lab=hold}
+N 3640 -960 3680 -960 {lab=hold}
+C {lab_pin.sym} 3600 -1030 0 1 {name=l141 lab=hold}
+T {hold 0.24 uV} 3540 -1060 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -960 0 0 {name=Mhold l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -990 0 1 {name=l142 lab=vco}
+C {lab_pin.sym} 3720 -960 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 3720 -930 0 1 {name=l144 lab=gco}

@@ -51,7 +51,16 @@ set capacitors {
 set coupling {27.3 29.1 9.0 182.4}
 
 # Gate resistor (rhigh): segment width, length and count, and the lower left corner of its guard ring
-set gate_resistor {0.5 83 11 123.0 156.0}
+set gate_resistor {0.5 166 11 123.0 105.0}
+
+# Start-up switch (single fingers): the origin of each kit cell
+set switch {
+    XMsense     pmos 0.5 1   34.5  60.0
+    XMholdp     pmos 0.5 0.5 38.0  60.0
+    XMholdn     nmos 0.5 0.5 42.0  60.0
+    XMsenseload nmos 0.5 8   48.0  60.0
+    XMhold      nmos 1   0.5 124.5 102.0
+}
 
 # Buses on Metal5: bottom edge and height
 set buses {
@@ -81,6 +90,7 @@ set taps {
     p vss 103.3   3.2 104.3  55.4
     p vss 122.2  54.4 123.2  69.4
     n outb 15.9  56.5  16.9  67.4
+    n vdd  32.5  56.4  39.5  57.4
     n vdd   0.6  72.0 120.5  73.0
     n vdd   0.6  85.8 120.5  86.8
     n vdd   0.6  98.4 120.5  99.4
@@ -98,10 +108,11 @@ set taps {
     p vss  64.0 166.0  65.0 179.6
 }
 
-# Wells: the PMOS block, and the follower's own, which is tied to its source
+# Wells: the PMOS block, the follower's own, which is tied to its source, and the start-up switch's
 set wells {
     0    71.0 121.5 164.5
     15.5 56.0  29.6  67.9
+    32.0 56.0  40.5  67.9
 }
 
 # Rows: gap between rows, gate strap height
@@ -327,6 +338,11 @@ foreach {name w l x y top_net bottom_net} $resistors {
     }
 }
 
+# Place the start-up switch
+foreach {name kind w l x y} $switch {
+    place [device sg13_lv_$kind w $w l $l guard 0 topc 1 botc 0 nf 1] $name $x $y
+}
+
 # Place every capacitor
 foreach {name side x y top_net} $capacitors {
     place [device cap_cmim w $side l $side guard 0] $name $x $y
@@ -400,10 +416,54 @@ foreach column {12.0 25.0 38.0 51.0} {
 }
 wire gco m2 $x $head_bottom [expr {$rg_first + 0.18}] [expr {$head_bottom + 0.37}]
 stack 2 4 [expr {$x + 0.5}] [expr {$head_bottom + 0.185}]
-riser gco $x 1.0 [expr {$head_bottom - 0.3}] [bus_top gco]
+riser gco $x 1.0 100.0 [bus_top gco]
 
-# Wire vco: the gate resistor's other end
-wire vco m2 [expr {$rg_last - 0.18}] $head_top [expr {$rg_last + 0.5}] [expr {$head_top + 0.37}]
+# Wire vco: the gate resistor's other end, and down the side of its ring to the start-up switch
+wire vco m2 [expr {$rg_last - 0.18}] $head_top 141.3 [expr {$head_top + 0.37}]
+stack 2 4 140.9 [expr {$head_top + 0.185}]
+riser vco 140.5 0.8 100.0 [expr {$head_top + 0.5}]
+
+# Wire the start-up switch: sources to their taps on Metal1, with their unused Metal2 pads grown
+# to the minimum area, the other pads raised on Metal2 stubs to Metal3, and hold and nbias on Metal5
+wire vss m1 41.41 55.2 41.71 59.9
+wire vss m1 43.66 55.2 43.96 59.9
+wire vdd m1 33.66 57.2 33.96 59.9
+wire vdd m1 37.41 57.2 37.71 59.9
+foreach {net x} {vdd 33.71  vdd 37.46  vss 41.46  vss 43.71} {
+    wire $net m2 $x 59.2 [expr {$x + 0.2}] 60.125
+}
+drop vdd 36.0 36.6 56.4
+drop vdd 36.0 36.6 72.0
+riser vdd 36.0 0.6 56.47 72.93
+wire out m3 [expr {[right XMfol 0 gate] - 0.5}] [bottom XMfol 0 gate] 34.7 [top XMfol 0 gate]
+wire out m2 34.3 60.35 34.7 61.4
+wire out m3 34.3 61.0 34.7 [top XMfol 0 gate]
+wire sense m2 35.09 58.5 35.45 60.125
+wire sense m2 52.09 58.5 52.45 60.125
+wire sense m3 35.09 58.5 52.45 58.9
+wire sense m2 37.82 60.35 38.18 61.6
+wire sense m2 41.82 60.35 42.18 61.6
+wire sense m3 37.82 61.2 42.18 61.6
+wire sense m3 40.0 58.5 40.4 61.6
+wire hold m2 38.34 57.6 38.70 60.125
+wire hold m2 42.34 57.6 42.70 60.125
+wire hold m3 38.34 57.6 42.70 58.0
+stack 3 5 39.2 57.8
+wire hold m5 38.9 57.4 124.8 58.2
+riser hold 124.2 0.6 57.4 103.1
+wire hold m2 124.3 102.6 124.7 103.1
+stack 2 4 124.5 102.85
+wire gco m2 123.80 100.0 124.16 102.0
+wire gco m3 121.0 100.0 124.16 100.4
+wire vco m2 124.84 100.0 125.20 102.0
+wire vco m3 124.84 100.0 141.3 100.4
+stack 2 5 48.0 60.375
+wire nbias m5 47.7 60.0 91.31 60.8
+riser nbias 90.71 0.6 60.0 65.0
+foreach {net x y} {sense 40.2 59.5  hold 40.5 57.8} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c m3
+}
 
 # Wire vdd: the input device's sources, the resistors, the followers and the well
 bus vdd 0.0 150.0
