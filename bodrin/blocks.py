@@ -288,7 +288,7 @@ def channel_deck(header, netlist):
     bench = detector_bench()
 
     # Print every csa port and the nodes that the feedback and shaper decks hold
-    nets = sorted(set(csa_nets()) - {"vdd", "vss"} | {"d", "vgf", "vref", "vbl", "nbias"})
+    nets = sorted(set(csa_nets()) - {"vdd", "vss"} | {"d", "df", "vgf", "vref", "vbl", "nbias"})
     nodes = [node(net) for net in nets]
     probes = [f"print v({node})" for node in nodes] + [f"print {probe}" for probe in DETECTOR.values()]
     for name, path in AMPLIFIERS.items():
@@ -397,10 +397,11 @@ def csa_deck(header, cells, values):
         *[f"vhold_{net} {net} 0 dc {level(values, net):.9g}" for net in held],
 
         # Hold the feedback alone and sense its Mf current at in
-        "Xfeedback fin fout fpz fvgf 0 feedback",
+        "Xfeedback fin fout fpz fvgf 0 fpzf feedback",
         f"vfin fin 0 dc {level(values, 'in'):.9g} ac 0",
         f"vfout fout 0 dc {level(values, 'csaout'):.9g}",
         f"vfpz fpz 0 dc {level(values, 'd'):.9g}",
+        f"vfpzf fpzf 0 dc {level(values, 'df'):.9g}",
         f"vfvgf fvgf 0 dc {level(values, 'vgf'):.9g}",
         "hfsense fsense 0 vfin 1",
         ".control",

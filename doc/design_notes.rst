@@ -165,7 +165,7 @@ Attempt 2, more current and drain voltage in M1
   M1 had only 0.14 V of drain-source voltage at ff_hot, below its 0.15 V saturation voltage, so gm/gds was about 12. Lengthening the ``vcascp`` replica resistor gave M1 0.24 V and brought ff_hot to 949 e- (804 e- at tt). M1 at 1.5 mA (the budget's 4420 µm, the sink at 1.75 mA, M1's replica rescaled) then reached 909 e- at ff_hot and 769 e- at tt. It was not kept, because it broke two rows at tt: σ(vref − in) rose to 0.73 mV against 0.6 mV, since M1's current is the sink's minus the load's and both mirror errors reach it, and one baseline sample no longer converged. ss, −20 °C kept only 1 mV of room at the NMOS cascode, and ff_cold's peaking time fell to 72.4 ns. Doubling the cascode booster's current gained only 4 e-. The resistors, integrators and feedback current alone add up to about 614 e- at ff_hot, so more CSA current alone cannot reach 880 e- within the 4 mW limit.
 
 Attempt 3, an AC-coupled NMOS input and a buffered CSA output
-  The CSA now adds the gm of an NMOS input to M1's. Eight 100/0.3 µm devices sit at M1's drain and take 0.85 mA of its 1.5 mA, with their gates driven from ``in`` through a 10 pF cap_cmim and biased from ``vco`` through a gate resistor (first 3.6 MΩ of rppd, now 2.7 MΩ of rhigh, see the layout entries). At L = 0.3 µm they give about three times M1's gm per unit of gate capacitance, so the series noise falls without a larger CT or more current in the fold sink, which carries only the difference of the two (0.8 mA). A PMOS follower drives the differentiator, so Rd and Cpz no longer load the cascode output inside the CSA loop (case D2). M1's drain-source voltage is taken from a replica of M1 over a replica of its cascode, so it follows M1's own saturation voltage (case D3). Measured with ``noise`` on the schematic, with the divider and Rf1 changes below:
+  The CSA now adds the gm of an NMOS input to M1's. Eight 100/0.3 µm devices sit at M1's drain and take 0.85 mA of its 1.5 mA, with their gates driven from ``in`` through a 10 pF cap_cmim and biased from ``vco`` through a gate resistor (first 3.6 MΩ of rppd, then 2.7 MΩ of rhigh, see the layout entries, and 5.4 MΩ since attempt 4). At L = 0.3 µm they give about three times M1's gm per unit of gate capacitance, so the series noise falls without a larger CT or more current in the fold sink, which carries only the difference of the two (0.8 mA). A PMOS follower drives the differentiator, so Rd and Cpz no longer load the cascode output inside the CSA loop (case D2). M1's drain-source voltage is taken from a replica of M1 over a replica of its cascode, so it follows M1's own saturation voltage (case D3). Measured with ``noise`` on the schematic, with the divider and Rf1 changes below:
 
   ===========================  =====  ======  ======  =======  =======
   ENC (e-)                     tt     ff_hot  ss_hot  ff_cold  ss_cold
@@ -180,24 +180,36 @@ Attempt 3, an AC-coupled NMOS input and a buffered CSA output
   At ff_hot the largest contributors are the strip resistor (440 e-), M1 (402 e-), the interconnect and cable resistors (263 and 242 e-) and the NMOS input (216 e-). M1 and the NMOS input together give 456 e- against 641 e- from M1 alone in attempt 1, and everything but the detector and the input devices about 380 e- against 500 e-. The 3.6 MΩ bias resistor was chosen for the start-up: at 5.4 MΩ the NMOS gate settled in 388 µs at tt, beyond the start-up row.
 
 Attempt 4, a larger gate resistor with a start-up switch
-  The gate resistor of the NMOS input gives about 176 e- at tt, and its current noise falls only with a larger resistance. The channel benches were run with the fast shaper, its baseline holder and the discriminator left out of ``channel`` and ``df`` loaded by 0.42 pF from ``csabuf`` and 24 kΩ to ``vref``, because those cells are not built yet. Both columns of the table below come from that set-up on the extracted CSA and feedback, so the difference is the change's own.
+  The gate resistor of the NMOS input gives about 178 e- at tt, and its current noise falls only with a larger resistance, which slows the start-up.
 
   Start-up is slow because Cc must take about 5.4 pC (10 pF at 0.54 V, tt) after power-up. ``in`` charges through the detector's 1.5 MΩ, the CSA output stays at the supply for up to 150 µs, and the rise of ``in`` lifts ``gco`` through Cc to 220 mV above ``vco`` at tt (125 mV at ss_cold). The charge then flows through the gate resistor, with ``gco`` settling at a time constant of 47 to 74 µs. ``out`` moves by about 0.45 mV for each mV that ``gco`` stands off its operating point (tt and ss_hot), because ``in`` follows ``gco`` by about 0.3 and the change of current in the 1.5 MΩ reaches the pole-zero copies, so ``gco`` must settle to about 4 mV. That takes about four time constants, and every extra ohm of linear resistance lengthens each one (``gco``, ``in`` and ``out`` printed at fixed times in a copy of the ``startup`` deck). A MOS pseudo-resistor was not tried, because ``gco`` carries about 0.9 nA of leakage at ff_hot (2.33 mV across 2.7 MΩ in the operating point). Through a resistance in the GΩ range the gate would settle far from ``vco``, and at 10 MΩ ``vref`` − ``in`` already reaches 15.3 mV at ff_hot against the 15 mV row.
 
-  The candidate doubles the segments to 166 µm (about 5.4 MΩ) and adds a start-up switch. A 0.5/1 µm PMOS compares the CSA output with vdd against a 0.5/8 µm NMOS load on ``nbias``, and an inverter drives a 1/0.5 µm NMOS from ``vco`` to ``gco``. While the CSA output sits at the supply, the switch holds ``gco`` at ``vco``, so Cc charges from the ``in`` side. The switch opens as the CSA comes into regulation, and ``gco`` is then within 2.3 mV of ``vco``. At ff_hot the leakage holds its operating point 4.6 mV above ``vco``. At the operating point the inverter output is below 6 µV, so the switch is off. It adds one small gate to the CSA output. ``vref`` − ``in`` is 9.04 mV at tt and 13.07 mV at ff_hot.
+  The design now doubles the segments to 166 µm (about 5.4 MΩ) and adds a start-up switch (``Msense``, ``Msenseload``, ``Mholdp``, ``Mholdn`` and ``Mhold`` in the schematic of ``csa``). A 0.5/1 µm PMOS compares the CSA output with vdd against a 0.5/8 µm NMOS load on ``nbias``, and an inverter drives a 1/0.5 µm NMOS from ``vco`` to ``gco``. While the CSA output sits at the supply, ``hold`` is high and the switch holds ``gco`` at ``vco``, so Cc charges from the ``in`` side. At the operating point ``sense`` is within 61 mV of vdd and ``hold`` is at most 5.3 µV at the five corners (``signoff sim signoff/bodrin.toml csa_op --schematic``), so the switch is off. A pulse only lowers the CSA output, which turns ``Msense`` further on: during 15 fC ``hold`` rises to at most 32 µV at tt, ss_hot, ss_cold and ff_hot (a copy of the ``recovery`` deck that prints ``hold``). After power-up at tt, ``hold`` is high from about 10 µs to 176 µs, and the output settles at 194.5 µs, with ``gco`` within 1.5 mV of ``vco`` when the switch opens (a copy of the ``startup`` deck).
 
-  ===================================  =====  ======  =======  =======  ======
-  Stand-in channel, extracted CSA      tt     ss_hot  ss_cold  ff_cold  ff_hot
-  ===================================  =====  ======  =======  =======  ======
-  ENC, 2.7 MΩ (e-)                     700.0  740.0   601.7    675.1    826.3
-  ENC, 5.4 MΩ and switch (e-)          684.5  737.3   602.3    674.1    820.0
-  Start-up, 2.7 MΩ (µs)                244.7  265.5   158.7    208.9    203.6
-  Start-up, 5.4 MΩ and switch (µs)     194.5  196.0   198.5    184.3    185.9
-  ===================================  =====  ======  =======  =======  ======
+  The drawn and extracted CSA (``make extract``) gives these figures, each from ``signoff sim signoff/bodrin.toml BENCH --corner CORNER`` with the fast path's cells in the channel. The 2.7 MΩ rows are the same runs on the extracted netlist of the drawing before the change (start-up not run at ff_cold and ff_hot).
 
-  The 2.7 MΩ rows are ``signoff sim signoff/bodrin.toml noise`` and ``startup`` at each corner. The candidate's rows are the same decks run on the extracted CSA netlist with the five devices and the longer segments written in by hand, without wiring for them. At 10 MΩ with the switch, ENC was 683.4 e- at tt, 1 e- less than at 5.4 MΩ.
+  ======================================  =====  ======  =======  =======  ======
+  Extracted CSA and feedback              tt     ss_hot  ss_cold  ff_cold  ff_hot
+  ======================================  =====  ======  =======  =======  ======
+  ENC, 2.7 MΩ (e-, ``noise``)             707.1  744.8   604.5    689.3    834.7
+  ENC, 5.4 MΩ and switch (e-)             704.9  739.7   605.1    686.9    828.3
+  Start-up, 2.7 MΩ (µs, ``startup``)      247.7  269.4   158.7
+  Start-up, 5.4 MΩ and switch (µs)        194.5  195.8   198.5    184.3    183.8
+  ``loopgain_5mhz_db`` (``loop_csa``)     18.04  17.00   19.19    18.43    16.21
+  ``pm_deg`` (``loop_csa``)               81.06  79.45   81.38    82.86    81.88
+  ``vref_in_mv`` (``csa_dc``)             9.05   10.08   8.46     8.55     13.08
+  ``recovery_us`` (``recovery``)          0.245  0.305   0.288    0.257    0.301
+  ``gain_mv_fc`` (``pulse``)              34.03  30.36   31.82    38.77    37.09
+  ``peaking_ns`` (``pulse``)              89.8   107.5   99.4     74.7     82.1
+  ======================================  =====  ======  =======  =======  ======
 
-  The candidate meets 690 e- at tt and starts up within 200 µs at every corner, but it is not yet part of the design. The schematic, the layout of the longer line and the five devices, ``make extract``, ``pm_csa`` and ``loop_csa`` with the added gate on the CSA output, the ``model`` bench and the ``recovery`` and ``linearity`` benches with the switch present were not done. The schematic of ``csa`` and its layout keep the 2.7 MΩ line, and the stretch row stays in the pending list.
+  The switch's gate costs 0.04 dB of loop gain at 5 MHz at ff_hot (16.25 dB before). Start-up now takes at most 198.5 µs. ENC falls by 2 to 6 e-, and the stretch row is still missed by 4.9 e- at tt. The gate resistor's own share falls only from 177.7 to 169.9 e- at tt (device spectra of the ``noise`` runs summed). In the shaper's band the line is long against its own RC length, so the segments near ``gco`` set its noise current, and doubling the length doubles the substrate capacitance along with the resistance. A longer rhigh line therefore cannot reach the stretch row.
+
+Candidate's ENC read on a drifting baseline
+  Before the layout, the candidate was run on a hand-edited copy of the extracted netlist, with the fast path's cells replaced by a load on ``df``, and gave 684.5 e- at tt against 700.0 e- for 2.7 MΩ. The drawn design gives 704.9 e- against 707.1 e-. In the candidate's ``noise`` run, ``out`` fell by 1.0 mV between the start of the transient and the 1 fC pulse (273.1 mV over 0 to 25 ns, 272.1 mV over 50 to 100 ns, read again with ``out`` averaged over three windows), while the 2.7 MΩ run stayed within 1 µV. The bench takes the baseline from 50 to 100 ns, so the drift raised the pulse height by 2.0 % (33.30 against 32.65 mV) and lowered every noise term by the same ratio. On the drawn netlist ``out`` moves by 0.03 mV before the pulse, and the height agrees with the 2.7 MΩ design within 0.1 %. The table above replaces the candidate's figures.
+
+Mismatch samples at ff and hot with the CSA output at the supply
+  ``signoff sim signoff/bodrin.toml recovery --corner ff_hot`` runs its 30 mismatch samples at that corner. In 8 of them the operating point failed, gmin stepping took over, and the channel settled with the CSA output at the supply, ``hold`` high and ``in`` at 0.71 V, so ``out`` never came back into its band. On the 2.7 MΩ drawing 3 of the 30 samples failed in the same way. The sign-off runs the mismatch rows at tt only, where all 30 samples recover within 0.37 µs. The fix named in the entry on operating points lost without the wire loads, a ``.nodeset`` of the CSA output in the channel benches, has not been tried here.
 
 vref buffer margin at the crossing corners
   At ff, 1.26 V, −20 °C with wcs passives (``make crossings``), the vref buffer's loop had 45.2° of phase margin (``loop_int``), against 61.8° at ff_cold with typical passives. The margin there hangs on the zero resistor, which is rppd and larger at wcs: a 1.4 kΩ zero alone gave 75.3° at that crossing, but only 62.3° at ff_cold. The zero resistor went from about 2.1 to 1.4 kΩ and the Miller capacitor from 1.8 to 2.2 pF. The loop now has 67.4° or more at the five corners and 66.3° or more at the crossings, and the disturbance of a 15 fC pulse rose from 0.74 to 0.78 mV at ff_hot. A 2.7 pF Miller capacitor gave more margin but 1.05 mV at ss, 1.14 V, 85 °C with bcs passives.
@@ -216,33 +228,33 @@ Layout of the CSA core and its feedback
 
 ``make layout`` draws ``feedback`` and ``csa`` with the kit's Magic device generators (``layout/feedback.tcl``, ``layout/csa.tcl``) and writes ``build/layout/CELL.gds``. Each script holds a table of its devices and places them in rows.
 
-In ``feedback``, Mf, the ten Mpz copies and the four fast Mpzf copies (all 2/5 µm) stand in one row with a shorted dummy at each end. Five Mpz copies stand on each side of Mf and two Mpzf copies outside them on each side, so each group is centred on Mf and the slow copies keep their places next to it. The ``pz`` bus runs under the row, the ``in`` bus under it, and the ``pzf`` bus under the substrate tap, which the fast drains reach on narrow Metal2. Grounded Metal3 lines on both sides of the ``in`` bus shield it from ``pz`` and ``pzf`` (see the entry on the fast copies below). Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %), so the schematic keeps one XCc. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %. The gate resistor is eleven rhigh segments of 83 µm in series (XRg1 to XRg11, about 2.7 MΩ), which LVS matches one by one against the schematic's. They stand in one guard ring to the right of the PMOS well, under the top of the coupling capacitor, and a 26 µm Metal4 riser beside the ring takes the ``gco`` end to the ``gco`` bus. Each joint carries a label with its schematic net name (``rg1`` to ``rg10``), so the merged netlist names every segment after its schematic device.
+In ``feedback``, Mf, the ten Mpz copies and the four fast Mpzf copies (all 2/5 µm) stand in one row with a shorted dummy at each end. Five Mpz copies stand on each side of Mf and two Mpzf copies outside them on each side, so each group is centred on Mf and the slow copies keep their places next to it. The ``pz`` bus runs under the row, the ``in`` bus under it, and the ``pzf`` bus under the substrate tap, which the fast drains reach on narrow Metal2. Grounded Metal3 lines on both sides of the ``in`` bus shield it from ``pz`` and ``pzf`` (see the entry on the fast copies below). Cf stands beside the row with the via stacks of both plates in the gap between them. In ``csa``, M1's 399 fingers are four rows of interleaved source and drain columns with a dummy at each row end, M2 stands beside them, and the NMOS input M6 (80 fingers) is one row above the PMOS well, next to the coupling capacitor and the gate resistor. The load, the cascodes and both boosters are rows under M1, with the follower's PMOS in a well of its own tied to ``outb``, and the sink M5 is four rows at the bottom. The coupling capacitor is drawn as nine 27.3 µm cap_cmim pieces, because the generator stops at 30 µm. LVS sums the pieces' area (6708 µm² against 6724 µm², 0.24 %), so the schematic keeps one XCc. At the kit's typical values the nine pieces give 10.10 pF, as the single capacitor does to 0.02 %. The gate resistor is eleven rhigh segments of 166 µm in series (XRg1 to XRg11, about 5.4 MΩ), which LVS matches one by one against the schematic's. They stand in one guard ring to the right of the PMOS well, from above the load resistors to the top of the coupling capacitor, and a Metal4 riser beside the ring takes the ``gco`` end to the ``gco`` bus. The start-up switch's detector and inverter stand in the gap of the NMOS row next to the follower, with the two PMOS devices in a small well of their own, so that ``Msense`` reaches the follower's gate strap on 14 µm of Metal3. ``hold`` runs on Metal5 to ``Mhold``, which stands under the ring's ``gco`` end, and a Metal4 riser beside the ring brings ``vco`` down to it. Each joint carries a label with its schematic net name (``rg1`` to ``rg10``), so the merged netlist names every segment after its schematic device.
 
-``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (66 devices and 17 ports in ``csa``, 16 devices and 6 ports in ``feedback``), and ``pm_csa`` is 79.4° or more at every corner on the extracted netlists.
+``signoff run signoff/csa.toml`` finds no DRC error in either cell and an LVS match in both (71 devices and 17 ports in ``csa``, 16 devices and 6 ports in ``feedback``), and ``pm_csa`` is 79.4° or more at every corner on the extracted netlists.
 
 ====================================  =============  ==============
 Figure (``signoff run``, extraction)  ``csa``        ``feedback``
 ====================================  =============  ==============
-Size                                  161 × 271 µm   55.4 × 12.3 µm
-Area (``area_um2``)                   43760 µm²      683 µm²
-Wiring capacitance (``wiring_fF``)    4750 fF        51.7 fF
+Size                                  161 × 276 µm   55.4 × 12.3 µm
+Area (``area_um2``)                   44488 µm²      683 µm²
+Wiring capacitance (``wiring_fF``)    4896 fF        51.7 fF
 ====================================  =============  ==============
 
 The input net is wired short because its capacitance adds to the detector's in the noise. M1's gate straps are joined by two 1 µm risers, and one of them runs on up to the capacitor's top plates, which face away from the substrate. Magic's netlist (``make extract``) gives ``in`` 313 fF of wiring capacitance in ``csa``: 168 fF to ``vdd`` and 20 fF to ``vss``, so 188 fF to AC ground, with 91 fF to ``d1`` and 34 fF to ``gco``. A third riser over M1 added 14 fF.
 
-``loop_csa`` on the extracted cells (``signoff sim signoff/bodrin.toml loop_csa --corner CORNER``, which ``signoff run signoff/csa.toml`` repeats) against the schematic (the same with ``--schematic``), both with the four fast copies:
+``loop_csa`` on the extracted cells (``signoff sim signoff/bodrin.toml loop_csa --corner CORNER``, which ``signoff run signoff/csa.toml`` repeats) against the schematic (the same with ``--schematic``), both with the four fast copies and the start-up switch:
 
 =========================  ==========  ================  ==============  ====================
 Figure                     tt          tt, schematic     ff_hot          ff_hot, schematic
 =========================  ==========  ================  ==============  ====================
-``pm_deg``                 80.93       87.26             81.80           87.79
-``ugf_mhz``                38.69       43.64             31.12           34.71
-``loopgain_5mhz_db``       18.13       18.74             16.25           16.73
-``b1_pm_deg``              65.49       67.64             65.04           66.74
-``b2_pm_deg``              67.61       69.46             66.62           68.55
+``pm_deg``                 81.06       87.31             81.88           87.81
+``ugf_mhz``                38.23       43.10             31.12           34.83
+``loopgain_5mhz_db``       18.04       18.66             16.21           16.69
+``b1_pm_deg``              65.49       67.61             64.93           66.62
+``b2_pm_deg``              67.62       69.47             66.59           68.49
 =========================  ==========  ================  ==============  ====================
 
-The wiring lowers the crossover by 10 to 11 % and costs about 6° of CSA margin and 2° in each booster loop. ``loopgain_5mhz_db`` keeps only 0.25 dB above its 16 dB row at ff_hot. Before the fast copies it was 16.75 dB there, and the schematic alone loses 0.74 dB to the copies' capacitance at ``out``. Of the channel benches, only ``noise`` at tt and ff_hot and ``startup`` at tt were run on the present extraction (see the last entry below).
+The wiring lowers the crossover by 10 to 11 % and costs about 6° of CSA margin and 2° in each booster loop. ``loopgain_5mhz_db`` keeps only 0.21 dB above its 16 dB row at ff_hot, 0.04 dB less than before the start-up switch. Before the fast copies it was 16.75 dB there, and the schematic alone loses 0.74 dB to the copies' capacitance at ``out``. On the present extraction, ``noise``, ``startup``, ``csa_dc``, ``recovery`` and ``pulse`` were run at the five corners (attempt 4 above). ``linearity``, ``baseline``, ``power`` and the fast path's benches were not.
 
 The LVS check of ``feedback`` is tested by a planted fault (``tests/faults/mpz_drain_to_in.patch``), which wires one Mpz drain to ``in``. ``signoff run signoff/csa.toml`` reports it in its faults stage as caught by ``lvs:feedback``.
 
@@ -308,7 +320,7 @@ Gate resistor noise from its line capacitance
   rhigh has 5.2 times the resistance of rppd per length for the same capacitance, so the line became eleven rhigh segments of 110.7 µm (1218 µm) in the schematic and in the layout, later shortened to 83 µm (below). The schematic gives 701.8 e- at tt and 827.7 e- at ff_hot, and starts up in 222.8 µs at tt. The extracted channel gives 701.0 e- at tt and 826.6 e- at ff_hot, of which the eleven segments contribute 171 e- at tt and 213 e- at ff_hot. It starts up in 130.7 µs at tt (``startup``). After 50 µs its ``gco`` follows the schematic's within 0.7 mV. The two start-up figures differ because ``out`` undershoots its settled level from about 140 µs on, by at most 2.45 mV on the schematic and 1.55 mV on the extracted netlist. The schematic's last crossing of the 2 mV band therefore comes on the way back, and the extracted one on the way down.
 
 Start-up at ss and cold with the rhigh gate resistor
-  With 3.6 MΩ of rhigh, the extracted channel started up in 345.5 µs at ss_cold against at most 300 µs (``startup``). rhigh rises by about 11 % at −20 °C, and the NMOS gate and ``in`` settle together after power-up with a time constant near 100 µs, twice R·Cc, because ``in`` moves with the gate through the coupling capacitor (``gco``, ``vco`` and ``in`` printed at fixed times). The segments are now 83 µm long (2.7 MΩ). Start-up takes 159 to 265 µs over the corners on the extracted netlist, and ENC rises by 2.9 e- at tt and 3.5 e- at ff_hot on the schematic.
+  With 3.6 MΩ of rhigh, the extracted channel started up in 345.5 µs at ss_cold against at most 300 µs (``startup``). rhigh rises by about 11 % at −20 °C, and the NMOS gate and ``in`` settle together after power-up with a time constant near 100 µs, twice R·Cc, because ``in`` moves with the gate through the coupling capacitor (``gco``, ``vco`` and ``in`` printed at fixed times). The segments are now 83 µm long (2.7 MΩ). Start-up takes 159 to 265 µs over the corners on the extracted netlist, and ENC rises by 2.9 e- at tt and 3.5 e- at ff_hot on the schematic. Attempt 4 later doubled the segments to 166 µm, with a start-up switch.
 
 Booster B2 margin with the extracted wiring
   On the first extraction of the redrawn CSA, B2's loop kept 60.9° at ff_cold against its row of 60° (``loop_csa``), 2° below the schematic. Its compensation capacitor went from about 0.35 to 0.48 pF, which gives 65.5° or more at every corner extracted, while the CSA loop gain at 5 MHz moved by less than 0.1 dB.
@@ -354,6 +366,9 @@ Baseline sigma of 595 mV at ss and cold
 
 Model bench without the feedback layout
   ``signoff sim signoff/bodrin.toml model`` gave no value at tt because ``build/layout/feedback.gds`` did not exist. ``make extract`` draws only ``csa``, while the configuration gives both drawn cells a layout. ``make model`` therefore depends on ``layout`` as well as ``extract``.
+
+Model bench without the fast pole-zero port
+  After ``feedback`` gained its ``pzf`` port, the model's CSA deck still instantiated the cell with five ports, so ngspice stopped with "Too few parameters for subcircuit type feedback" and ``signoff sim signoff/bodrin.toml model --corner tt`` gave no value. The deck now holds ``pzf`` at the channel's ``df`` level, which the channel deck prints. The bench then gives 701.6 e- against 704.9 e- from ``.noise`` at tt (0.46 %). The five devices of the start-up switch fall into the CSA's other devices (2.2 e-), and the gate resistor gives 169.7 e-.
 
 CSA deck failing beside the shaper deck
   In one ``make model`` run the CSA deck stopped at ss_cold with "Error on line 2054", while the same deck ran cleanly when started alone in that folder. The bench runs two decks at a time in one folder, and each run rewrote the folder's ``.spiceinit`` as it started, so one ngspice could read the kit's start-up file half written. The bench now writes ``.spiceinit`` once before any deck starts, and each deck keeps its own log instead of a shared ``ngspice.log``.

@@ -15,7 +15,7 @@ The input transistor is sized analytically. The EKV transconductance interpolati
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply and bias, the power by block, the specification table at the five corners, the main curves, the noise model's tables and the records outside the specification, each from the run that it names. `make datasheet` writes it. The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic. `csa` holds 66 devices in 161 × 271 µm, and `feedback` holds 16 (Mf, Cf, ten slow and four fast pole-zero copies) in 55.4 × 12.3 µm.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply and bias, the power by block, the specification table at the five corners, the main curves, the noise model's tables and the records outside the specification, each from the run that it names. `make datasheet` writes it. The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic. `csa` holds 71 devices in 161 × 276 µm, and `feedback` holds 16 (Mf, Cf, ten slow and four fast pole-zero copies) in 55.4 × 12.3 µm.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons and figures in `signoff/pending`. The design review table, `doc/design_review.rst`, lists each finding of the plan's review with the run that covers it, and `doc/design_notes.rst` records each design failure with its cause and fix.
 
@@ -44,6 +44,8 @@ M1's drain current noise is read back through its response at `d1` and fitted as
 | ENC at 5 / 40 pF, model (e-) | 330 / 1249 | 366 / 1305 | 297 / 1071 | 302 / 1216 | 377 / 1469 |
 | Gain, 1 fC (mV/fC) | 33.06 | 29.75 | 30.91 | 37.14 | 35.89 |
 | Baseline σ, model (mV) | 3.29 | 3.27 | 3.48 | 3.36 | 3.27 |
+
+The table was made before the gate resistor went to 5.4 MΩ with its start-up switch. On the present extraction, `signoff sim signoff/bodrin.toml model --corner tt` gives 701.6 e- against 704.9 e- from `.noise` (0.46 %), and the other corners have not been rerun.
 
 The CDET sweep was checked once at tt outside the bench, with the strip capacitance of the noise set-up altered to 5 and 40 pF: `.noise` gave 332.7 and 1250.4 e- against the model's 330 and 1249 e-. The worst corners are ff_hot for ENC, ff_cold for the agreement, ss_hot for the gain (farthest from 35 mV/fC) and ss_cold for the baseline σ. The model's gain is the height of the 1 fC pulse of the noise set-up, so it reads lower than the `pulse` bench's 4 fC figure (29.75 against 30.6 mV/fC at ss_hot). The largest baseline sources are integrator2's offset (1.98 mV), integrator1's (1.68 mV) and the Mf to Mpz ratio (1.66 mV at tt). The model's 3.29 mV at tt compares with 4.52 mV from 30 mismatch samples on the extracted netlist and 3.39 mV on the schematic (`baseline`). The vref − in term leaves out the sink fingers that feed M1r, so it gives 0.26 mV of σ(vref − in) against 0.424 mV from `csa_dc`.
 
