@@ -7,7 +7,7 @@ E {}
 T {Fast baseline holder} -800 -900 0 0 0.6 0.6 {}
 T {Levels at tt (1.2 V, 27 C) at the channel's operating point:
 signoff sim signoff/bodrin.toml fast_pulse --corner tt --schematic
-vph 0.677 V, th 0.659 V, x1 0.199 V, x2 0.204 V, y1 0.862 V, hold 0.527 V, df 0.831 V} -800 -840 0 0 0.25 0.25 {layer=4}
+vph 0.677 V, th 0.658 V, x1 0.199 V, x2 0.203 V, y1 0.861 V, hold 0.582 V, df 0.820 V} -800 -840 0 0 0.25 0.25 {layer=4}
 C {iopin.sym} -960 -770 0 0 {name=p1 lab=fout}
 C {iopin.sym} -960 -740 0 0 {name=p2 lab=bl}
 C {iopin.sym} -960 -710 0 0 {name=p3 lab=df}

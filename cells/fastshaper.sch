@@ -97,8 +97,10 @@ C {lab_pin.sym} -20 -400 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 20 -370 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 -400 0 1 {name=l52 lab=vss}
 T {Beta multiplier, K = 4. In weak inversion gm = ln(K)/Rs, so gm R of every stage
-follows the ratio of two rppd resistors. L = 1 um, because at 0.5 um the
-drain-induced shift made the current follow Vds and not temperature.} -800 -220 0 0 0.2 0.2 {layer=8}
+follows the ratio of two rppd resistors. Mca and Mcbb hold the drains of Mba
+and Mbb at one level, because with Mbb 0.3 to 0.6 V higher the drain-induced
+shift set the current. Mba is 20/1 um so that vbn leaves Mca some room at ff
+and hot (0.16 V there, where Mca still leaves saturation).} -800 -220 0 0 0.2 0.2 {layer=8}
 T {vbpgate is joined to vbp in the channel.
 The port lets the loop testbench break the bias loop there.} -800 -140 0 0 0.2 0.2 {layer=8}
 T {Start-up} 200 -600 0 0 0.4 0.4 {}
@@ -109,7 +111,7 @@ C {lab_pin.sym} 260 -550 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 260 -520 0 1 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -400 0 0 {name=Mk2 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -430 0 0 {name=l57 lab=kick}
-C {lab_pin.sym} 220 -400 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 220 -400 0 0 {name=l58 lab=vc}
 C {lab_pin.sym} 260 -370 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 260 -400 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -460 0 0 {name=Mst l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -117,9 +119,11 @@ C {lab_pin.sym} 440 -490 0 0 {name=l61 lab=vbp}
 C {lab_pin.sym} 400 -460 0 0 {name=l62 lab=kick}
 C {lab_pin.sym} 440 -430 0 0 {name=l63 lab=vbn}
 C {lab_pin.sym} 440 -460 0 1 {name=l64 lab=vss}
-T {Mk1 pulls kick up while vbn is low, and Mst then draws
-current from vbp. Once vbn rises, Mk2 holds kick low
-and Mst is off. Mk1 costs about 0.5 uA.} 200 -300 0 0 0.2 0.2 {layer=8}
+T {Mk1 pulls kick up while vc is low, and Mst then draws
+current from vbp. Once current flows, Mpd lifts vc, Mk2
+holds kick low and Mst is off. Mk1 costs about 0.5 uA.
+Mk2 senses vc, because behind Mca the gate vbn can
+rest high with no current.} 200 -300 0 0 0.2 0.2 {layer=8}
 T {Stage 1} -800 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -760 160 0 0 {name=M1a l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 130 0 0 {name=l65 lab=o1p}
@@ -141,12 +145,13 @@ C {lab_pin.sym} -580 270 0 0 {name=l77 lab=y1b}
 C {lab_pin.sym} -620 300 0 0 {name=l78 lab=vbn}
 C {lab_pin.sym} -580 330 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} -580 300 0 1 {name=l80 lab=vss}
-T {Pairs W/L 40 in weak inversion at about 9 uA a side.
-Tails are two bias units. Loads 18 kOhm with
-about 0.23 pF across the outputs for 10 ns.} -800 380 0 0 0.2 0.2 {layer=8}
-T {df 0.831 V, fref 0.830 V, vref 0.823 V
-o1p 1.044 V, o1n 1.047 V, t1 0.528 V
-vbn 0.197 V, vbp 0.690 V, sb 55.3 mV (6.2 uA)} -800 500 0 0 0.25 0.25 {layer=4}
+T {Pairs 40/1 um, the density of Mba, in weak inversion. Each tail
+unit is a copy of Mba under a cascode like Mca, so it carries Mba's
+current at Mba's drain voltage. Loads 22 kOhm, C1 with the next
+pair's gates for 10 ns. Rc1 lowers o1 for room in stage 2 at ff.} -800 380 0 0 0.2 0.2 {layer=8}
+T {df 0.820 V, fref 0.820 V, vref 0.823 V
+c1 1.155 V, o1p 1.000 V, o1n 1.000 V, t1 0.567 V, y1a 0.167 V
+vbn 0.230 V, vbp 0.681 V, sb 46.2 mV, Mba 6.96 uA} -800 500 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} -760 20 0 0 {name=R1p w=1u l=85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -760 -10 0 0 {name=l81 lab=c1}
 C {lab_pin.sym} -760 50 0 0 {name=l82 lab=o1p}
@@ -177,11 +182,11 @@ C {lab_pin.sym} -80 270 0 0 {name=l99 lab=y2b}
 C {lab_pin.sym} -120 300 0 0 {name=l100 lab=vbn}
 C {lab_pin.sym} -80 330 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} -80 300 0 1 {name=l102 lab=vss}
-T {Rc2 drops the common mode by about 80 mV,
-so that the pair of stage 3 stays saturated
-under its PMOS mirror at ss.} -300 380 0 0 0.2 0.2 {layer=8}
-T {c2 1.113 V, o2p 0.935 V
-o2n 0.945 V, t2 0.706 V} -300 500 0 0 0.25 0.25 {layer=4}
+T {Pairs 20/1 um. Rc2 drops the common mode so
+that the pair of stage 3 stays saturated under
+its PMOS mirror (40/0.5 um) at ss and cold.} -300 380 0 0 0.2 0.2 {layer=8}
+T {c2 1.089 V, o2p 0.934 V
+o2n 0.933 V, t2 0.698 V} -300 500 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} -180 -100 0 0 {name=Rc2 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 -130 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} -180 -70 0 0 {name=l104 lab=c2}
@@ -249,34 +254,34 @@ C {lab_pin.sym} 860 190 0 0 {name=l150 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 160 0 0 {name=Cwout model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1000 130 0 0 {name=l151 lab=fout}
 C {lab_pin.sym} 1000 190 0 0 {name=l152 lab=vss}
-T {Mirror 1:2 into R3 (25 kOhm), with Mfix taking one bias unit back, so
+T {Mirror 1:2 into R3 (34 kOhm), with Mfix taking one bias unit back, so
 that fout rests near Ia R3 (about vbl) while the gain is gm R3.
 C3, with the wire and the discriminator's input, makes the third 10 ns pole.} 200 380 0 0 0.2 0.2 {layer=8}
-T {pm 0.799 V, pd 0.786 V, t3 0.609 V
-fout 0.254 V (vbl 0.250 V)} 200 500 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -760 -760 0 0 {name=Mca l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -740 -790 0 0 {name=l201 lab=vbn}
-C {lab_pin.sym} -780 -760 0 0 {name=l202 lab=vc}
-C {lab_pin.sym} -740 -730 0 0 {name=l203 lab=xa}
-C {lab_pin.sym} -740 -760 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -760 0 0 {name=Mcbb l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -580 -790 0 0 {name=l205 lab=vbp}
-C {lab_pin.sym} -620 -760 0 0 {name=l206 lab=vc}
-C {lab_pin.sym} -580 -730 0 0 {name=l207 lab=xb}
-C {lab_pin.sym} -580 -760 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 -760 0 0 {name=Mpd l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -420 -730 0 0 {name=l209 lab=vc}
-C {lab_pin.sym} -460 -760 0 0 {name=l210 lab=vbp}
-C {lab_pin.sym} -420 -790 0 0 {name=l211 lab=vdd}
-C {lab_pin.sym} -420 -760 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 -760 0 0 {name=Mcb l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -260 -790 0 0 {name=l213 lab=vc}
-C {lab_pin.sym} -300 -760 0 0 {name=l214 lab=vc}
-C {lab_pin.sym} -260 -730 0 0 {name=l215 lab=rv}
-C {lab_pin.sym} -260 -760 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/rppd.sym} -120 -760 0 0 {name=Rv w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -120 -790 0 0 {name=l217 lab=rv}
-C {lab_pin.sym} -120 -730 0 0 {name=l218 lab=vss}
+T {pm 0.836 V, pd 0.837 V, t3 0.636 V
+fout 0.253 V (vbl 0.250 V)} 200 500 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -760 -700 0 0 {name=Mca l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -740 -730 0 0 {name=l201 lab=vbn}
+C {lab_pin.sym} -780 -700 0 0 {name=l202 lab=vc}
+C {lab_pin.sym} -740 -670 0 0 {name=l203 lab=xa}
+C {lab_pin.sym} -740 -700 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -700 0 0 {name=Mcbb l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 -730 0 0 {name=l205 lab=vbp}
+C {lab_pin.sym} -620 -700 0 0 {name=l206 lab=vc}
+C {lab_pin.sym} -580 -670 0 0 {name=l207 lab=xb}
+C {lab_pin.sym} -580 -700 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 -700 0 0 {name=Mpd l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 -670 0 0 {name=l209 lab=vc}
+C {lab_pin.sym} -460 -700 0 0 {name=l210 lab=vbp}
+C {lab_pin.sym} -420 -730 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} -420 -700 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 -700 0 0 {name=Mcb l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 -730 0 0 {name=l213 lab=vc}
+C {lab_pin.sym} -300 -700 0 0 {name=l214 lab=vc}
+C {lab_pin.sym} -260 -670 0 0 {name=l215 lab=rv}
+C {lab_pin.sym} -260 -700 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/rppd.sym} -120 -700 0 0 {name=Rv w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -120 -730 0 0 {name=l217 lab=rv}
+C {lab_pin.sym} -120 -670 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -760 230 0 0 {name=Mc1a l=0.5u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 200 0 0 {name=l219 lab=t1}
 C {lab_pin.sym} -780 230 0 0 {name=l220 lab=vc}
@@ -310,3 +315,7 @@ C {lab_pin.sym} 420 230 0 1 {name=l242 lab=vss}
 C {sg13g2_pr/rppd.sym} -680 -160 0 0 {name=Rc1 w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -680 -190 0 0 {name=l243 lab=vdd}
 C {lab_pin.sym} -680 -130 0 0 {name=l244 lab=c1}
+T {Cascode bias} -800 -775 0 0 0.4 0.4 {}
+T {vc sits one cascode Vgs above I Rv, which puts the drains
+of Mba, Mbb and every tail unit near 0.15 to 0.17 V.} 0 -740 0 0 0.2 0.2 {layer=8}
+T {vc 0.394 V, rv 0.161 V, xa 0.151 V, xb 0.172 V} 0 -680 0 0 0.25 0.25 {layer=4}

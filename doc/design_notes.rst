@@ -364,6 +364,29 @@ Holder DC gain of 26 dB
 Holder loop time constant
   The holder loop's time constant is 3.0 µs (ff_cold) to 11.9 µs (ss_hot), against the plan's tens of µs. Its OTA slews at its tail current over the hold capacitor, so the start-up time grows with K·τ, where K is the gain from ``hold`` to ``fout``. Three designs were tried at tt: ``Minj`` in weak inversion with 11 pF of PMOS gate (τ = 2.0 µs, start-up not run), ``Minj`` at 0.3/10 µm with the same capacitor (τ = 6.3 µs, ``fast_startup_us`` = 164.2 µs), and the present one with 3.8 pF of cap_cmim and 1:20 mirrors (τ = 6.0 µs, 165.4 µs). A τ of 30 µs at the present K would need about 0.8 ms to slew ``hold`` through its 0.8 V at power-up, beyond the 300 µs of ``fast_startup``. The OTA saturates during a pulse, which limits the baseline move of a hit to K times its slew over the pulse.
 
+Fast gain spread of 2.1 over the corners
+  The fast gain at 1 fC was 76.3 mV/fC at tt, 51.9 at ss_hot, 52.0 at ss_cold, 110.2 at ff_cold and 82.8 at ff_hot (``fast_pulse``), although the plan holds each stage's gm·R to a ratio of rppd resistors. With no trim and ``vth`` set from one gain, the threshold in charge would move by the same factor between corners. An ``.op`` and ``.ac`` copy of the ``fast_pulse`` deck printed each stage's differential gain at 1 MHz: the three stages from ``df`` to ``fout`` gave 50.2 at tt, 36.5 at ss_hot, 38.4 at ss_cold, 69.0 at ff_cold and 51.3 at ff_hot, while the CSA's output per unit of input current moved by less than ±5 %. Three causes were found. The tails (L = 1 µm, weak inversion) sat at 0.3 to 0.78 V of drain voltage against 0.12 to 0.27 V on the diode Mba, and the drain-induced shift made them carry 1.05 (ss_cold) to 1.61 (ff_hot) times its current. The first tail follows vref, so stage 1 moved most. Inside the multiplier, Mbb sat 0.29 to 0.59 V above Mba for the same reason, so gm·Rs of Mba was 1.43 to 1.60 rather than ln 4. The output conductance of the 20/0.5 µm pairs also took 7 to 25 % off each load, most at ff_hot, where the first pair kept 0.30 V.
+
+  Mba and the four Mbb now stand under cascodes (Mca, Mcbb) whose gate ``vc`` is one cascode Vgs above I·Rv, so all five see the same drain voltage. Every tail unit is a copy of Mba under a cascode of Mca's size on ``vc``, so it carries Mba's current at Mba's drain voltage. The pairs are 40/1 µm in stage 1 and 20/1 µm in stages 2 and 3. Mba went to 20/1 µm, Rs to 26 µm to keep about 7 µA, the loads to 85 µm, and Rc1 (12 µm) lowers the first stage's outputs so that the pair of stage 2 keeps its drain voltage at ff_hot. The PMOS mirror of stage 3 is 40/0.5 µm for room at ss_cold. The same ``.ac`` copy then gave 50.8, 43.6, 54.0, 58.5 and 52.1 for the three stages. A ``vc`` made from a diode at a sixteenth of Mba's density (to track ``vbn``) was tried first, but at ff_hot ``vbn`` is only 0.13 V with Mba at 40/1 µm, Mba went into triode and the stages gave 36.8 there. At ff_hot ``vbn`` is still only 0.16 V, so Mca leaves saturation and the tails carry about 7 % more than Mba.
+
+  With C1 and C2 at 10.5 µm and C3 at 9.4 µm, the larger pair gates lengthened the fast peaking time to 49.9 ns at ss_cold and 49.8 ns at ss_hot (limit 48 ns). C1 and C2 went to 9.2 µm and C3 to 8.3 µm.
+
+  ==========================================  ======  ======  =======  =======  ======
+  Figure (``--schematic``)                    tt      ss_hot  ss_cold  ff_cold  ff_hot
+  ==========================================  ======  ======  =======  =======  ======
+  Fast gain before, 1 fC (mV/fC)              76.3    51.9    52.0     110.2    82.8
+  Fast gain now, 1 fC (mV/fC)                 70.26   58.61   69.01    81.33    75.35
+  Fast peaking time before, 4 fC (ns)         39.56   44.61   45.16    35.62    35.28
+  Fast peaking time now, 4 fC (ns)            41.76   46.16   46.33    38.38    38.38
+  ==========================================  ======  ======  =======  =======  ======
+
+  The gain now stays within −16.6 % and +15.8 % of its tt value, and the ratio of the largest to the smallest is 1.39 against 2.12. The row ``fast_gain_spread`` holds it at most 90 mV/fC at every corner. Each figure is from ``signoff sim signoff/bodrin.toml fast_pulse --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic``. The fast path's other rows stay met (same command with ``fast_noise``, ``fast_leakage``, ``loop_fast``, ``startup``, ``timing`` and ``fast_recovery``): ENC 890 to 1143 e-, walk 13.1 to 17.3 ns, jitter at most 1.06 ns, recovery at most 0.72 µs with no false edge, baseline move at most 0.066 fC, holder margin at least 88.6°, start-up of ``fout`` at most 175 µs. The channel takes 3.674 mW at tt (``power``), and the slow ENC is 707.8 e- at tt and 834.1 e- at ff_hot against 708.0 and 836.2 e- before (``noise``).
+
+  The bias loop's largest gain rose from −8.6 to −9.1 dB to −6.07 (ss_hot) to −6.21 dB (``loop_fast``), against at most −6 dB, so that row keeps only 0.07 dB. Its cause has not been traced.
+
+Fast baseline lost with 50 nA at tt
+  With the cascoded Mba, ``fast_leakage`` gave 1.61 fC at tt. Its operating point with 50 nA, after the run with none, failed every stepping method and fell back to a transient operating point, which left ``fout`` at 139 mV and still drifting. Mk2 sensed ``vbn``, and behind Mca that gate can rest high with no current in the multiplier, which holds the kick off. Mk2 now senses ``vc``, which Mpd lifts only once current flows. No corner then falls back to a transient operating point, and ``fast_leakage`` gives 0.022 to 0.066 fC.
+
 Discriminator
 -------------
 

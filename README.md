@@ -20,20 +20,20 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Fast path
 
-A CR-RC³ fast path for timing taps the CSA's buffered output `csabuf`. Cdf (four units of Cf) and Rdf form the CR into `df`, and four copies of Mf in `feedback` cancel the CSA's pole there as in the slow path. Three differential stages, each a weak-inversion NMOS pair with rppd loads and a capacitor for one 10 ns pole, follow. They are biased by a beta multiplier referenced to an rppd, so each stage's gm·R is a ratio of two rppd resistors. The third stage drives `fout`, which rises from a baseline near vbl. The first pair reads `df` against `fref`, the far end of Rdf, which follows vref through a 200 kΩ filter, so the charge that each pulse drives through Rdf stays common mode and off vref. The baseline holder `fastholder` compares `fout` with vbl in a slow OTA, holds the result on a cap_cmim, and feeds `df` through a PMOS the current that the Mf copies take from it, so leakage and every stage's offset cancel at `fout`. 
+A CR-RC³ fast path for timing taps the CSA's buffered output `csabuf`. Cdf (four units of Cf) and Rdf form the CR into `df`, and four copies of Mf in `feedback` cancel the CSA's pole there as in the slow path. Three differential stages, each a weak-inversion NMOS pair with rppd loads and a capacitor for one 10 ns pole, follow. They are biased by a cascoded beta multiplier referenced to an rppd, and each tail is a cascoded copy of its diode at the same drain voltage, so each stage's gm·R follows a ratio of two rppd resistors. The third stage drives `fout`, which rises from a baseline near vbl. The first pair reads `df` against `fref`, the far end of Rdf, which follows vref through a 200 kΩ filter, so the charge that each pulse drives through Rdf stays common mode and off vref. The baseline holder `fastholder` compares `fout` with vbl in a slow OTA, holds the result on a cap_cmim, and feeds `df` through a PMOS the current that the Mf copies take from it, so leakage and every stage's offset cancel at `fout`. 
 | Fast path, schematic | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Peaking time, 4 fC (ns) | 39.56 | 44.61 | 45.16 | 35.62 | 35.28 | 32 to 48 |
-| Gain at 1 fC (mV/fC) | 76.3 | 51.9 | 52.0 | 110.2 | 82.8 | at least 40 |
-| ENC, 20 pF (e-) | 999 | 1068 | 884 | 959 | 1179 | at most 1400 |
-| Noise-hit rate at 1.5 fC, estimated from .noise (Hz) | 1.4e-12 | 3.0e-10 | 6.4e-18 | 3.6e-14 | 3.7e-7 | at most 1000 |
-| Baseline move, 0 to 50 nA, referred to the input (fC) | 0.033 | 0.073 | 0.048 | 0.016 | 0.057 | at most 0.1 |
-| Holder loop phase margin (°) | 89.0 | 90.3 | 89.7 | 87.6 | 90.5 | at least 60 |
-| Holder loop time constant (µs) | 6.0 | 11.9 | 8.3 | 3.0 | 9.2 | |
-| Bias loop, largest loop gain (dB) | −8.8 | −8.7 | −8.6 | −9.0 | −9.1 | at most −6 |
-| Start-up of `fout` to within 5 mV (µs) | 165.6 | 166.5 | 118.2 | 162.3 | 177.0 | at most 300 |
+| Peaking time, 4 fC (ns) | 41.76 | 46.16 | 46.33 | 38.38 | 38.38 | 32 to 48 |
+| Gain at 1 fC (mV/fC) | 70.3 | 58.6 | 69.0 | 81.3 | 75.4 | 40 to 90 |
+| ENC, 20 pF (e-) | 1002 | 1058 | 890 | 974 | 1143 | at most 1400 |
+| Noise-hit rate at 1.5 fC, estimated from .noise (Hz) | 1.7e-12 | 1.5e-10 | 1.4e-17 | 1.4e-13 | 4.6e-8 | at most 1000 |
+| Baseline move, 0 to 50 nA, referred to the input (fC) | 0.036 | 0.066 | 0.038 | 0.022 | 0.050 | at most 0.1 |
+| Holder loop phase margin (°) | 89.3 | 90.0 | 89.0 | 88.6 | 90.0 | at least 60 |
+| Holder loop time constant (µs) | 6.9 | 10.7 | 6.3 | 4.4 | 8.3 | |
+| Bias loop, largest loop gain (dB) | −6.15 | −6.07 | −6.15 | −6.21 | −6.20 | at most −6 |
+| Start-up of `fout` to within 5 mV (µs) | 169.1 | 166.9 | 113.8 | 166.6 | 175.4 | at most 300 |
 
-Each figure comes from `signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic` with BENCH `fast_pulse`, `fast_noise`, `fast_leakage`, `loop_fast` and `startup`, with the discriminator on `fout`. The fast path, discriminator included, takes 0.159 mW at tt (`power_split` in `benches/records.toml`), and the channel 3.682 mW (`power`). The holder loop is faster than the tens of µs that the plan asks for, because its OTA must slew its hold capacitor within the start-up row (design notes).
+Each figure comes from `signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic` with BENCH `fast_pulse`, `fast_noise`, `fast_leakage`, `loop_fast` and `startup`, with the discriminator on `fout`. The fast path, discriminator included, took 0.159 mW at tt before its bias was cascoded (`power_split` in `benches/records.toml`, not rerun since), and the channel takes 3.674 mW (`power`). The holder loop is faster than the tens of µs that the plan asks for, because its OTA must slew its hold capacitor within the start-up row (design notes). The bias loop meets its row by only 0.07 dB at ss_hot.
 
 ## Channel model
 
