@@ -291,6 +291,7 @@ def channel_deck(header, netlist):
     nets = sorted(set(csa_nets()) - {"vdd", "vss"} | {"d", "df", "vgf", "vref", "vbl", "nbias"})
     nodes = [node(net) for net in nets]
     probes = [f"print v({node})" for node in nodes] + [f"print {probe}" for probe in DETECTOR.values()]
+    probes += [f"print v(xchannel.xcsa.{net})" for net in held_inner_nets(netlist)]
     for name, path in AMPLIFIERS.items():
         probes += [f"print @n.{path}.xinp.nsg13_lv_nmos[gm]", f"print @n.{path}.xload2.nsg13_lv_pmos[gm]"]
     m1 = [f"@n.xchannel.xcsa.xm1_{index}.nsg13_lv_pmos" for index in range(1, M1_COUNT + 1)]
@@ -374,6 +375,11 @@ def inner_nets(text):
     return sorted(nets - set(ports) | set(FREE_NETS))
 
 
+def held_inner_nets(netlist):
+    """Inner CSA nets whose channel levels start Newton in the CSA deck."""
+    return [net for net in inner_nets(Path(netlist).read_text()) if net not in FREE_NETS]
+
+
 def block_cells(netlist):
     """The leaf-cell netlist with an AC current source, off until a run turns it on, at every inner CSA net."""
     text = Path(netlist).read_text()
@@ -395,6 +401,11 @@ def csa_deck(header, cells, values):
         f"vout csaout 0 dc {level(values, 'csaout'):.9g}",
         "hsense sense 0 vout 1",
         *[f"vhold_{net} {net} 0 dc {level(values, net):.9g}" for net in held],
+
+        # Start Newton inside the CSA at the channel's own levels, because the deck holds its input and
+        # output both and once fell back to a transient operating point
+        *[f".nodeset v(xcsa.{net})={need(values, f'v(xchannel.xcsa.{net})', 'model_channel.log'):.9g}"
+          for net in held_inner_nets(cells)],
 
         # Hold the feedback alone and sense its Mf current at in
         "Xfeedback fin ffbout fpz fvgf 0 fpzf feedback",

@@ -418,12 +418,17 @@ Fast gain spread of 2.1 over the corners
   Fast peaking time now, 4 fC (ns)            41.76   46.16   46.33    38.38    38.38
   ==========================================  ======  ======  =======  =======  ======
 
-  The gain now stays within −16.6 % and +15.8 % of its tt value, and the ratio of the largest to the smallest is 1.39 against 2.12. The row ``fast_gain_spread`` holds it at most 90 mV/fC at every corner. Each figure is from ``signoff sim signoff/bodrin.toml fast_pulse --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic``. The fast path's other rows stay met (same command with ``fast_noise``, ``fast_leakage``, ``loop_fast``, ``startup``, ``timing`` and ``fast_recovery``): ENC 890 to 1143 e-, walk 13.1 to 17.3 ns, jitter at most 1.06 ns, recovery at most 0.72 µs with no false edge, baseline move at most 0.066 fC, holder margin at least 88.6°, start-up of ``fout`` at most 175 µs. The channel takes 3.674 mW at tt (``power``), and the slow ENC is 707.8 e- at tt and 834.1 e- at ff_hot against 708.0 and 836.2 e- before (``noise``).
+  The gain then stayed within −16.6 % and +15.8 % of its tt value, and the ratio of the largest to the smallest was 1.39 against 2.12. Each figure is from ``signoff sim signoff/bodrin.toml fast_pulse --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic``. The fast path's other rows stay met (same command with ``fast_noise``, ``fast_leakage``, ``loop_fast``, ``startup``, ``timing`` and ``fast_recovery``): ENC 890 to 1143 e-, walk 13.1 to 17.3 ns, jitter at most 1.06 ns, recovery at most 0.72 µs with no false edge, baseline move at most 0.066 fC, holder margin at least 88.6°, start-up of ``fout`` at most 175 µs. The channel takes 3.674 mW at tt (``power``), and the slow ENC is 707.8 e- at tt and 834.1 e- at ff_hot against 708.0 and 836.2 e- before (``noise``).
 
-  The bias loop's largest gain rose from −8.6 to −9.1 dB to −6.07 (ss_hot) to −6.21 dB (``loop_fast``), against at most −6 dB, so that row keeps only 0.07 dB. Its cause has not been traced.
+  The bias loop's largest gain rose from −8.6 to −9.1 dB to −6.07 (ss_hot) to −6.21 dB (``loop_fast``), against at most −6 dB, so that row kept only 0.07 dB. Its cause was not traced.
+
+  The cascoded multiplier was withdrawn, and ``fastshaper`` is back to the uncascoded design of the figures before. With it in the channel and the CSA extracted, ``signoff run signoff/bodrin.toml`` found the channel's operating point converging only through ngspice's transient fallback: the ``model`` bench stopped at tt, ss_cold and ff_hot (its channel deck failed every stepping method at ss_cold and ff_hot, and nodesets on ``df``, ``fref``, the holder's ``hold``, ``vbn`` and ``vc`` did not help), and 6 of the 30 ``threshold`` samples printed no figure. With the uncascoded shaper the ``model`` bench runs at all five corners (``signoff sim signoff/bodrin.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot``). The fast gain therefore still spreads by a factor of about 2.1 over the corners, and ``vth`` must be set from the fast gain of the corner of operation. A cascoded bias whose operating point converges without help is the next attempt.
 
 Fast baseline lost with 50 nA at tt
-  With the cascoded Mba, ``fast_leakage`` gave 1.61 fC at tt. Its operating point with 50 nA, after the run with none, failed every stepping method and fell back to a transient operating point, which left ``fout`` at 139 mV and still drifting. Mk2 sensed ``vbn``, and behind Mca that gate can rest high with no current in the multiplier, which holds the kick off. Mk2 now senses ``vc``, which Mpd lifts only once current flows. No corner then falls back to a transient operating point, and ``fast_leakage`` gives 0.022 to 0.066 fC.
+  With the cascoded Mba (withdrawn, see above), ``fast_leakage`` gave 1.61 fC at tt. Its operating point with 50 nA, after the run with none, failed every stepping method and fell back to a transient operating point, which left ``fout`` at 139 mV and still drifting. Mk2 sensed ``vbn``, and behind Mca that gate can rest high with no current in the multiplier, which holds the kick off. Mk2 now senses ``vc``, which Mpd lifts only once current flows. No corner then fell back to a transient operating point, and ``fast_leakage`` gave 0.022 to 0.066 fC.
+
+Second operating points in the fast benches
+  ``fast_leakage`` measured the baseline at 50 nA from a second operating point after the run with none, and ``threshold`` ramped ``vth`` in a second run. In ``signoff run`` the second operating point fell back to ngspice's transient one at ff_hot (old shaper) and ss_cold (cascoded shaper), which left the holder unsettled and gave 1.19 and 0.58 fC against at most 0.1, and in 6 of 30 threshold samples it left ``fout`` off its baseline. Both benches now run one transient from the channel's operating point: ``fast_leakage`` steps 50 nA more into the strip at 2 µs and reads the settled baseline from 90 to 100 µs (with a drift check against 80 to 90 µs), and ``threshold`` ramps ``vth`` after the 1 fC pulse in the same run. ``fast_leakage`` gives 0.026 to 0.066 fC over the corners with either shaper, and ``threshold`` 0.054 fC σ over 30 samples with the cascoded one.
 
 Discriminator
 -------------
