@@ -1,32 +1,30 @@
 * supply record
 
-* supply with a 0.1 mV step and a white noise of 1 uV/sqrt(Hz)
-* The noise is the 2qI shot noise of a diode carrying 1 uA, whose DC current a noiseless source
-* takes back, across a noiseless 1 kohm, so its density does not depend on temperature.
+* supply with a 0.1 mV step, and an ac drive that stands for a white noise of 1 uV/sqrt(Hz)
+* The noise is integrated from the ac transfer, because a noise diode behind a controlled source
+* on vdd left the channel's operating point to ngspice's transient fallback.
 .param step=0.1m
-Vsupply supply 0 dc {vdd} PWL(0 {vdd} 200n {vdd} 201n {vdd+step})
-Esupply vdd supply noisy 0 {1e-6/sqrt(2*1.602176634e-19*1e-6)/1e3}
-Rnoisy noisy 0 1k noisy=0
-Dnoisy noisy cathode dnoisy
-Vcathode cathode 0 1
-Inoisy noisy 0 1u
-.model dnoisy D(IS=1u N=1 XTI=0 EG=0 CJO=0)
+Vdd vdd 0 dc {vdd} ac 1 PWL(0 {vdd} 200n {vdd} 201n {vdd+step})
 .include $ROOT/benches/channel_bench.spice
 
-* 1 fC of holes for the pulse height, also the noise input
-Iq 0 strip dc 0 ac 1 PULSE(0 0.1u 1.2u 1n 1n 9n 1)
+* 1 fC of holes for the pulse height
+Iq 0 strip PULSE(0 0.1u 1.2u 1n 1n 9n 1)
 
 .options method=gear
 .control
 set num_threads=1
 
-* output noise from the supply alone, 1 kHz to 1 GHz
-noise v(out) Iq dec 20 1k 1g 1
-setplot noise2
-set supplynoise = "$&onoise_total_dnoisy"
+* output noise from 1 uV/sqrt(Hz) on the supply, 1 kHz to 1 GHz
+save v(out)
+ac dec 20 1k 1g
+let frequency_hz = real(frequency)
+let gain2 = mag(v(out))^2
+let points = length(frequency_hz)
+let strips = 0.5*(gain2[1,points-1] + gain2[0,points-2])*(frequency_hz[1,points-1] - frequency_hz[0,points-2])
+let supplynoise = 1e-6*sqrt(mean(strips)*(points - 1))
+set supplynoise = "$&supplynoise"
 
 * step response, then the 1 fC pulse
-save v(out)
 tran 0.1n 1.8u 0 0.2n
 meas tran base avg v(out) from=100n to=200n
 meas tran rest avg v(out) from=1.0u to=1.2u
