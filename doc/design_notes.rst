@@ -427,6 +427,9 @@ Fast gain spread of 2.1 over the corners
 Fast baseline lost with 50 nA at tt
   With the cascoded Mba (withdrawn, see above), ``fast_leakage`` gave 1.61 fC at tt. Its operating point with 50 nA, after the run with none, failed every stepping method and fell back to a transient operating point, which left ``fout`` at 139 mV and still drifting. Mk2 sensed ``vbn``, and behind Mca that gate can rest high with no current in the multiplier, which holds the kick off. Mk2 now senses ``vc``, which Mpd lifts only once current flows. No corner then fell back to a transient operating point, and ``fast_leakage`` gave 0.022 to 0.066 fC.
 
+Supply record with the channel off its operating point
+  With the fast path and the start-up switch in the channel, the ``supply`` record's operating point failed every stepping method at tt and ff_hot and fell back to ngspice's transient one, which left the CSA output at the supply and gave a 1 fC height of 0.09 mV and 79.9 fC per mV. The deck drove ``vdd`` through a controlled source from a noise diode. The supply's noise is now an ac drive on the plain supply source, whose squared transfer to ``out`` is integrated from 1 kHz to 1 GHz for 1 µV/√Hz, and the operating point converges directly: 12.3 fC per mV at tt and 11.8 at ff_hot (``signoff sim benches/records.toml supply --corner tt,ff_hot``), as before the fast path.
+
 Second operating points in the fast benches
   ``fast_leakage`` measured the baseline at 50 nA from a second operating point after the run with none, and ``threshold`` ramped ``vth`` in a second run. In ``signoff run`` the second operating point fell back to ngspice's transient one at ff_hot (old shaper) and ss_cold (cascoded shaper), which left the holder unsettled and gave 1.19 and 0.58 fC against at most 0.1, and in 6 of 30 threshold samples it left ``fout`` off its baseline. Both benches now run one transient from the channel's operating point: ``fast_leakage`` steps 50 nA more into the strip at 2 µs and reads the settled baseline from 90 to 100 µs (with a drift check against 80 to 90 µs), and ``threshold`` ramps ``vth`` after the 1 fC pulse in the same run. ``fast_leakage`` gives 0.026 to 0.066 fC over the corners with either shaper, and ``threshold`` 0.054 fC σ over 30 samples with the cascoded one.
 
