@@ -386,10 +386,24 @@ def area_table(areas):
     return "\n".join(lines)
 
 
+def fallbacks(log):
+    """Operating points that ngspice reached only through its transient fallback."""
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    return log.read_text().count("Transient op started")
+
+
 def leakage_table(records):
     lines = ["| Corner | Leakage (nA) | Baseline (mV) | Gain (mV/fC) | INL (%) |", "|---|---|---|---|---|"]
+    notes = []
     for corner in ("tt", "ff_hot"):
-        figures = figures_of(records / f"leakage-{corner}" / "spec" / "leakage" / corner)
+        folder = records / f"leakage-{corner}" / "spec" / "leakage" / corner
+        figures = figures_of(folder)
+        count = fallbacks(folder / "run.log")
+        if count:
+            notes.append(f"At {corner}, {count} of the record's operating points converged only through ngspice's "
+                         "transient fallback, which can leave the CSA at the supply. Its rows there are therefore not all "
+                         "measurements: a gain far below the others marks a run with the CSA at the supply.")
         for label in ("0", "5", "50"):
             names = [f"baseline_{label}na_mv", f"gain_{label}na_mv_fc", f"inl_{label}na_pct"]
             missing = [name for name in names if name not in figures]
@@ -397,7 +411,7 @@ def leakage_table(records):
                 raise DatasheetError(f"leakage at {corner} printed no {', '.join(missing)}")
             lines.append(f"| {corner} | {label} | {figures[names[0]]:.1f} | {figures[names[1]]:.2f} | "
                          f"{figures[names[2]]:.2f} |")
-    return "\n".join(lines)
+    return "\n".join(lines + [""] + notes)
 
 
 def supply_table(records):

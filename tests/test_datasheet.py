@@ -69,3 +69,12 @@ def test_too_few_hit_times_fail(tmp_path):
     run = timing_run(tmp_path, "hit_2fc_ns = 21.0\nno hit edge for 3 fC\n")
     with pytest.raises(datasheet.DatasheetError, match="1 hit times"):
         datasheet.hit_delays(run, "tt")
+
+
+# Check that ngspice's transient fallbacks are counted, and that a missing log fails
+def test_fallbacks_are_counted(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Transient op started\nok\nNote: Transient op started\nNote: Transient op finished\n")
+    assert datasheet.fallbacks(log) == 2
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.fallbacks(tmp_path / "none.log")
