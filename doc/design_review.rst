@@ -121,7 +121,7 @@ The channel plan was reviewed before any circuit existed, by reading and hand ca
 Review of the fast-path plan
 ----------------------------
 
-The fast-path section of the plan was reviewed by reading and hand calculation, with the landed channel's sign-off figures as its numbers. The results below are from ``signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic``, with every block on its schematic and the discriminator on ``fout``, because the committed feedback layout does not yet hold the fast Mf copies. The timing, threshold and recovery rows of the discriminator are not covered here.
+The fast-path section of the plan was reviewed by reading and hand calculation, with the landed channel's sign-off figures as its numbers. The results below are from one ``signoff run signoff/bodrin.toml`` of the final netlists, with ``csa`` and ``feedback`` (four fast copies included) extracted from their layouts and every other block on its schematic. The fast path's rows at the crossing corners are in the table of runs outside the sign-off below.
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +136,22 @@ The fast-path section of the plan was reviewed by reading and hand calculation, 
      - A threshold of 0.5 fC is 3.1 σ of a 1000 e- fast ENC, so noise alone would fire near 0.1 to 1 MHz.
      - The trigger is lost
      - Threshold 1.5 fC above the fast baseline, and a noise-hit row estimated from .noise.
-     - ``fast_noise``: ENC 884 to 1179 e-, Rice's rate at 1.5 fC at most 3.7e-7 Hz (ff_hot).
+     - ``fast_noise``: ENC 885 to 1176 e-, Rice's rate at 1.5 fC at most 3.0e-7 Hz (ff_hot). ``timing`` at 1.5 fC: walk 12.2 to 17.1 ns, jitter at most 0.87 ns. ``fast_recovery``: no ``hit`` edge in 5 µs without charge at any corner. ``threshold``: 0.058 fC σ over 30 samples at tt.
    * - F2
      - Cdf blocks DC, so the copies' current in Rdf and every stage's offset reach ``fout`` multiplied by the chain.
      - Breaks the no-hit and spread rows
      - ``fastholder`` integrates ``fout`` against vbl and feeds ``df`` the copies' current through ``Minj``.
-     - ``fast_leakage``: 0.016 to 0.073 fC (ss_hot) from 0 to 50 nA. ``loop_fast``: holder margin 87.6 to 90.5°.
+     - ``fast_leakage``: 0.018 to 0.074 fC (ss_hot) from 0 to 50 nA. ``loop_fast``: holder margin 87.6 to 90.4°. ``threshold``: 0.058 fC σ over 30 samples at tt.
    * - F3
      - A follower and ten copies on the CSA output would cost 0.8 to 1.2 dB of the 16.7 dB loop gain at 5 MHz.
      - Breaks a met row in CI
      - The fast path taps the slow follower's output ``csabuf``, and four copies sit on the CSA output.
-     - ``loop_csa``: 16.73 dB at 5 MHz at ff_hot. ``pulse``: 106.82 ns at ss_hot.
+     - ``loop_csa`` on the extracted CSA and feedback: 16.21 dB at 5 MHz at ff_hot, phase margin 79.5° or more. ``pulse``: 107.5 ns at ss_hot. ``noise``: 828.5 e- at ff_hot.
    * - F4
      - The gain budget started from 10 mV/fC, but the CSA gives 8.6 mV/fC at ss.
      - Breaks the fast gain row at ss
      - The chain is sized at ss, and each stage's gm·R follows a ratio of rppd resistors.
-     - ``fast_pulse``: 51.9 mV/fC at ss_hot and 52.0 at ss_cold, 110.2 at ff_cold.
+     - ``fast_pulse``: 51.6 mV/fC at ss_hot and ss_cold, 109.4 at ff_cold.
 
 Runs outside the sign-off
 -------------------------

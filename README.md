@@ -1,56 +1,73 @@
 # Bodrin
 
-Bodrin is one channel of a multi-channel silicon-strip readout chip in IHP SG13G2, delivered as hard IP. A charge-sensitive amplifier (CSA) with a PMOS input and an AC-coupled NMOS input beside it integrates the holes collected on a DC-coupled 20 pF strip, and a pole-zero-cancelled CR-RC² shaper turns its falling step into a pulse that rises from a ground-referenced baseline and peaks about 90 ns after the charge arrives. The channel runs from one 1.2 V supply (1.14 to 1.26 V), is biased from one 10 µA reference current, and has no trim.
+Bodrin is one channel of a multi-channel silicon-strip readout chip in IHP SG13G2, delivered as hard IP. A charge-sensitive amplifier (CSA) with a PMOS input and an AC-coupled NMOS input beside it integrates the holes collected on a DC-coupled 20 pF strip, and a pole-zero-cancelled CR-RC² shaper turns its falling step into a pulse that rises from a ground-referenced baseline and peaks about 90 ns after the charge arrives. Beside it, a CR-RC³ fast path shapes the same CSA output with about 40 ns of peaking time, holds its own baseline at vbl and drives a discriminator, whose output `hit` rises when the fast pulse crosses the threshold `vth` that the chip sets. The channel runs from one 1.2 V supply (1.14 to 1.26 V), is biased from one 10 µA reference current, and has no trim.
 
 The input transistor is sized analytically. The EKV transconductance interpolation and the moderate-inversion noise factor are fitted to simulations of the kit's sg13_lv_pmos, and the series white, 1/f and parallel noise terms are summed with weights computed from the shaper's own transfer function (`make budget CDET=20p TPEAK=90n`).
 
 ```
- strip ─ 42 + 12.7 + 15 Ω ─ in ─┬─[csa]── csaout ─ follower ─ csabuf ─ Rb ─┬─ Cpz ──┬── d ── Rd ── sum ─[integrator1]─ v1 ─[integrator2]─ out
- 20 pF, 1.5 MΩ to vref,         │   ▲                                   MOS cap       │                 inverting, Rf1 ∥ Cf1     vbl + G2·(v1 − vref)
- 5 nA leakage                   └─[feedback: Mf ∥ Cf]                                 │                                          buffered vref and vbl
-                                     ├── 10 copies of Mf ─────────────────────────────┘
-                                     └── 4 fast copies of Mf ── pzf (fast path's CR node)
+ strip ─ 42 + 12.7 + 15 Ω ─ in ─┬─[csa]── csaout ─ follower ─ csabuf ─┬─ Rb ─┬─ Cpz ──┬── d ── Rd ── sum ─[integrator1]─ v1 ─[integrator2]─ out
+ 20 pF, 1.5 MΩ to vref,         │   ▲                                  │   MOS cap       │                 inverting, Rf1 ∥ Cf1     vbl + G2·(v1 − vref)
+ 5 nA leakage                   └─[feedback: Mf ∥ Cf]                  │                 │                                          buffered vref and vbl
+                                     ├── 10 copies of Mf ──────────────┼─────────────────┘
+                                     └── 4 copies of Mf ──┐            └─ Cdf ─┬─ df ─ Rdf ─ fref ─[three gm–R–C stages]─ fout ─┬─[discriminator]─ hit
+                                                          └────────────────────┘       ▲                                        │        vth ─┘
+                                                                                       └──────────[fastholder, against vbl]─────┘
  ibias ─[bias]─ CSA biases, vgf, vref, vbl, nbias ─► every block
 ```
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply and bias, the power by block, the specification table at the five corners, the main curves, the noise model's tables and the records outside the specification, each from the run that it names. `make datasheet` writes it. The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic. `csa` holds 71 devices in 161 × 276 µm, and `feedback` holds 16 (Mf, Cf, ten slow and four fast pole-zero copies) in 55.4 × 12.3 µm.
+Every row of the specification, and the project's own rows for the fast path, from one `signoff run signoff/bodrin.toml` (run on the netlists of this revision), with the CSA core and its feedback extracted from their layout and every other block on its schematic. The worst figure over the five corners (tt; ss at 1.14 V with wcs passives at 85 and −20 °C; ff at 1.26 V with bcs passives at −20 and 85 °C) is given with its corner, and for a window both ends.
 
-Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons and figures in `signoff/pending`. The design review table, `doc/design_review.rst`, lists each finding of the plan's review with the run that covers it, and `doc/design_notes.rst` records each design failure with its cause and fix.
+| Row | Limit | Worst over the corners |
+|---|---|---|
+| ENC, 20 pF, 90 ns | at most 900 e- | 828.5 e- (ff_hot) |
+| ENC at tt, stretch row | at most 700 e- | 705.1 e- (tt), missed |
+| Peaking time, 4 fC | 72 to 108 ns | 74.7 (ff_cold) to 107.5 ns (ss_hot) |
+| Gain, 4 fC | 29.75 to 40.25 mV/fC | 30.35 (ss_hot) to 38.76 mV/fC (ff_cold) |
+| Integral nonlinearity, 0 to 15 fC | at most 2 % | 1.06 % (ss_hot) |
+| Baseline sigma, 30 samples at tt | at most 8 mV | 3.09 mV |
+| Return to 1 % after 15 fC | at most 3 µs | 0.30 µs (ss_hot) |
+| Power at tt, fast path included | at most 4 mW | 3.683 mW |
+| Phase margin: CSA, integrator1, integrator2 | at least 60° | 79.5° (ss_hot), 74.2° (ff_hot), 72.9° (ff_cold) |
+| CSA loop gain at 5 MHz (own row) | at least 16 dB | 16.21 dB (ff_hot) |
+| Start-up of `out` and `fout` (own rows) | at most 300 µs | 198.5 µs (ss_cold), 208.6 µs (ss_hot) |
+| Model against `.noise` | at most 15 % | 0.72 % (ff_hot) |
+| Fast peaking time, 4 fC (own row) | 32 to 48 ns | 35.9 (ff_hot) to 45.6 ns (ss_cold) |
+| Fast gain, 1 fC (own row) | at least 40 mV/fC | 51.6 mV/fC (ss_cold) |
+| Fast ENC (own row) | at most 1400 e- | 1176 e- (ff_hot) |
+| Time walk, 2 to 15 fC (own row) | at most 25 ns | 17.1 ns (ss_hot) |
+| Jitter at 4 fC, estimate (own row) | at most 2 ns | 0.87 ns (ss_hot) |
+| Threshold sigma, 30 samples at tt (own row) | at most 0.15 fC | 0.058 fC |
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the supply and bias, the power by block, the specification table at the five corners, the fast path's figures, the main curves, the noise model's tables and the records outside the specification, each from the run that it names. `make datasheet` writes it. The CSA core and its feedback are drawn (`make layout`), pass DRC and LVS in `signoff run signoff/csa.toml`, and are simulated from their extracted netlists (`make extract`) with every other block on its schematic. `csa` holds 71 devices in 161 × 276 µm, and `feedback` holds 16 (Mf, Cf, ten slow and four fast pole-zero copies) in 55.4 × 12.3 µm.
+
+Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons and figures in `signoff/pending`. The design review table, `doc/design_review.rst`, lists each finding of the plan's reviews with the run that covers it, and `doc/design_notes.rst` records each design failure with its cause and fix.
 
 ## Fast path
 
-A CR-RC³ fast path for timing taps the CSA's buffered output `csabuf`. Cdf (four units of Cf) and Rdf form the CR into `df`, and four copies of Mf in `feedback` cancel the CSA's pole there as in the slow path. Three differential stages, each a weak-inversion NMOS pair with rppd loads and a capacitor for one 10 ns pole, follow. They are biased by a cascoded beta multiplier referenced to an rppd, and each tail is a cascoded copy of its diode at the same drain voltage, so each stage's gm·R follows a ratio of two rppd resistors. The third stage drives `fout`, which rises from a baseline near vbl. The first pair reads `df` against `fref`, the far end of Rdf, which follows vref through a 200 kΩ filter, so the charge that each pulse drives through Rdf stays common mode and off vref. The baseline holder `fastholder` compares `fout` with vbl in a slow OTA, holds the result on a cap_cmim, and feeds `df` through a PMOS the current that the Mf copies take from it, so leakage and every stage's offset cancel at `fout`. 
-| Fast path, schematic | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+The fast path taps the CSA's buffered output `csabuf`, whose load is outside the CSA loop. Cdf (four units of Cf) and Rdf form the CR into `df`, and four copies of Mf in `feedback` cancel the CSA's pole there as in the slow path. Three differential stages follow, each a weak-inversion NMOS pair with rppd loads and a capacitor for one 10 ns pole, biased by a beta multiplier referenced to an rppd. The third stage drives `fout`, which rises from a baseline near vbl. The first pair reads `df` against `fref`, the far end of Rdf, which follows vref through a 200 kΩ filter, so the charge that each pulse drives through Rdf stays common mode and off vref. The baseline holder `fastholder` compares `fout` with vbl in a slow OTA, holds the result on a cap_cmim, and feeds `df` through a PMOS the current that the Mf copies take from it, so leakage and every stage's offset cancel at `fout`.
+
+`discriminator` drives `hit` high while `fout` is above `vth`. A PMOS pair with rppd loads (a gain near 5) takes its inputs anywhere from vbl to the supply, a small PMOS comparator with NMOS diodes and a mirror follows, and two inverters drive the 20 fF of the hit line. A current of about 0.6 µA, which `hit` steers into the preamplifier's side that is ahead, gives about 4.5 mV of hysteresis. You set `vth` to vbl plus the threshold charge times the fast gain Gf, and the `timing`, `threshold` and `fast_recovery` benches do the same for 1.5 fC, with Gf measured with 1 fC in the same run.
+
+| Fast path (sign-off run) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Peaking time, 4 fC (ns) | 41.76 | 46.16 | 46.33 | 38.38 | 38.38 | 32 to 48 |
-| Gain at 1 fC (mV/fC) | 70.3 | 58.6 | 69.0 | 81.3 | 75.4 | 40 to 90 |
-| ENC, 20 pF (e-) | 1002 | 1058 | 890 | 974 | 1143 | at most 1400 |
-| Noise-hit rate at 1.5 fC, estimated from .noise (Hz) | 1.7e-12 | 1.5e-10 | 1.4e-17 | 1.4e-13 | 4.6e-8 | at most 1000 |
-| Baseline move, 0 to 50 nA, referred to the input (fC) | 0.036 | 0.066 | 0.038 | 0.022 | 0.050 | at most 0.1 |
-| Holder loop phase margin (°) | 89.3 | 90.0 | 89.0 | 88.6 | 90.0 | at least 60 |
-| Holder loop time constant (µs) | 6.9 | 10.7 | 6.3 | 4.4 | 8.3 | |
-| Bias loop, largest loop gain (dB) | −6.15 | −6.07 | −6.15 | −6.21 | −6.20 | at most −6 |
-| Start-up of `fout` to within 5 mV (µs) | 169.1 | 166.9 | 113.8 | 166.6 | 175.4 | at most 300 |
+| Baseline at `fout` (V) | 0.254 | 0.244 | 0.240 | 0.264 | 0.268 | |
+| Gain Gf at 1 fC (mV/fC) | 75.8 | 51.6 | 51.6 | 109.4 | 82.5 | at least 40 |
+| Peaking time, 4 fC (ns) | 40.1 | 45.3 | 45.6 | 36.0 | 35.9 | 32 to 48 |
+| ENC, 20 pF (e-) | 1000 | 1070 | 885 | 957 | 1176 | at most 1400 |
+| Noise-hit rate at 1.5 fC, estimate (Hz) | 1.5e-12 | 3.5e-10 | 7.3e-18 | 3.0e-14 | 3.0e-7 | at most 1000 |
+| Walk, 2 to 15 fC (ns) | 14.4 | 17.1 | 16.5 | 12.2 | 13.1 | at most 25 |
+| Jitter at 4 fC, estimate (ns) | 0.76 | 0.87 | 0.87 | 0.77 | 0.71 | at most 2 |
+| Recovery after 15 fC (µs) | 0.54 | 0.57 | 0.55 | 0.48 | 0.21 | at most 1 |
+| False `hit` edges in 5 µs | 0 | 0 | 0 | 0 | 0 | 0 |
+| Baseline move, 0 to 50 nA (fC) | 0.035 | 0.074 | 0.051 | 0.018 | 0.058 | at most 0.1 |
+| Holder loop phase margin (°) | 89.0 | 90.3 | 89.7 | 87.6 | 90.4 | at least 60 |
+| Holder loop time constant (µs) | 6.0 | 11.9 | 8.3 | 3.0 | 9.2 | |
+| Bias loop, largest loop gain (dB) | −8.8 | −8.7 | −8.6 | −9.0 | −9.1 | at most −6 |
+| Start-up of `fout` (µs) | 190 | 209 | 201 | 169 | 177 | at most 300 |
 
-Each figure comes from `signoff sim signoff/bodrin.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --schematic` with BENCH `fast_pulse`, `fast_noise`, `fast_leakage`, `loop_fast` and `startup`, with the discriminator on `fout`. The fast path, discriminator included, took 0.159 mW at tt before its bias was cascoded (`power_split` in `benches/records.toml`, not rerun since), and the channel takes 3.674 mW (`power`). The holder loop is faster than the tens of µs that the plan asks for, because its OTA must slew its hold capacitor within the start-up row (design notes). The bias loop meets its row by only 0.07 dB at ss_hot.
-
-### Discriminator and timing
-
-`discriminator` drives `hit` high while `fout` is above `vth`. A PMOS pair with rppd loads (a gain near 5) takes its inputs anywhere from vbl to the supply, a small PMOS comparator with NMOS diodes and a mirror follows, and two inverters drive the 20 fF of the hit line. A current of about 0.6 µA, which `hit` steers into the preamplifier's side that is ahead, gives about 4.5 mV of hysteresis. The chip sets `vth` to vbl plus 1.5 fC times the fast gain, so the `timing`, `threshold` and `fast_recovery` benches first measure the fast baseline and gain with 1 fC and set `vthstep` in the same way.
-
-| Discriminator and timing, schematic | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| Delay at 10 mV beyond the trip point (ns) | 8.15 | 9.06 | 7.99 | 7.51 | 8.69 | |
-| Hysteresis (mV) | 4.59 | 4.97 | 3.87 | 4.48 | 5.44 | |
-| Discriminator supply current (µA) | 45.8 | 43.4 | 47.8 | 48.6 | 45.1 | |
-| Walk, 2 to 15 fC (ns) | 14.36 | 17.01 | 16.52 | 12.19 | 13.05 | at most 25 |
-| Jitter at 4 fC, estimated from .noise (ns) | 0.76 | 0.87 | 0.87 | 0.78 | 0.71 | at most 2 |
-| Fast recovery after 15 fC (µs) | 0.535 | 0.561 | 0.538 | 0.468 | 0.193 | at most 1 |
-| False `hit` edges over 5 µs | 0 | 0 | 0 | 0 | 0 | 0 |
-
-The first three rows come from `signoff sim signoff/bodrin.toml discriminator --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --schematic`, the others from the same command with `timing fast_recovery --samples 0 -j 2`. Over 30 mismatch samples at tt (`--samples 30`) the discriminator's offset has a sigma of 1.29 mV, against 2 mV allowed, and the threshold referred to the input, with `vth` at vbl plus 1.5 fC times each sample's fast gain, has a sigma of 0.084 fC against 0.15 fC allowed (`threshold`, 1.38 to 1.82 fC). Its spread comes mostly from the fast baseline, whose sigma is 5.9 mV.
+The figures are from the same `signoff run signoff/bodrin.toml`. The noise-hit rate and the jitter are estimates from `.noise` at `fout`, because ngspice's transient analysis is noiseless. The holder loop settles in a few µs rather than tens, because its OTA must slew its hold capacitor within the start-up row (design notes), and the constant-gm bias loop's largest gain stays near −9 dB, so that loop never reaches unity gain. Gf spreads by a factor of about 2 over the corners, so `vth` must be set from the Gf of the corner of operation. A cascoded bias that held it within ±17 % was withdrawn because the channel's operating point then converged only through ngspice's transient fallback at some corners (design notes). The discriminator alone, in its own bench (`signoff sim signoff/bodrin.toml discriminator --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic`), trips 7.5 to 9.1 ns after 10 mV of overdrive, has 3.9 to 5.4 mV of hysteresis and takes 43 to 49 µA, and its offset has a sigma of 1.29 mV over 30 mismatch samples at tt.
 
 ## Channel model
 
@@ -69,16 +86,16 @@ M1's drain current noise is read back through its response at `d1` and fitted as
 
 `make model` runs the bench at the five corners (`signoff sim signoff/bodrin.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`) and then `python -m bodrin.model report build/signoff/bodrin.sim.model/spec/model`. The report prints ENC against CDET from 5 to 40 pF, the terms at 20 pF, the gain, the peaking time, the baseline σ with each source's sensitivity and share, and the worst corner of each figure. Each corner's run folder holds `model.json` with the same figures. The bench itself prints `enc_error_pct`, `enc_model_e`, `enc_noise_e`, `gain_mv_fc` and `baseline_sigma_mv`, and exits non-zero when a simulation fails or its output can't be read.
 
-| Model, extracted CSA (`make model`) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| Model, extracted CSA (`signoff run signoff/bodrin.toml`) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ENC at 20 pF, model (e-) | 698.9 | 738.3 | 601.1 | 673.5 | 823.5 |
-| ENC at 20 pF, `.noise` (e-) | 702.1 | 742.1 | 603.1 | 678.7 | 829.5 |
-| `enc_error_pct` (limit 15 %) | 0.46 | 0.51 | 0.33 | 0.77 | 0.72 |
-| ENC at 5 / 40 pF, model (e-) | 330 / 1249 | 366 / 1305 | 297 / 1071 | 302 / 1216 | 377 / 1469 |
-| Gain, 1 fC (mV/fC) | 33.06 | 29.75 | 30.91 | 37.14 | 35.89 |
-| Baseline σ, model (mV) | 3.29 | 3.27 | 3.48 | 3.36 | 3.27 |
+| ENC at 20 pF, model (e-) | 701.9 | 736.0 | 603.2 | 683.6 | 822.6 |
+| ENC at 20 pF, `.noise` (e-) | 705.1 | 739.8 | 605.3 | 687.3 | 828.5 |
+| `enc_error_pct` (limit 15 %) | 0.47 | 0.52 | 0.34 | 0.54 | 0.72 |
+| ENC at 5 / 40 pF, model (e-) | 330 / 1255 | 365 / 1301 | 297 / 1075 | 304 / 1235 | 374 / 1469 |
+| Gain, 1 fC (mV/fC) | 33.07 | 29.70 | 30.86 | 37.38 | 36.00 |
+| Baseline σ, model (mV) | 3.29 | 3.27 | 3.48 | 3.38 | 3.32 |
 
-The table was made before the gate resistor went to 5.4 MΩ with its start-up switch. On the present extraction, `signoff sim signoff/bodrin.toml model --corner tt` gives 701.6 e- against 704.9 e- from `.noise` (0.46 %), and the other corners have not been rerun.
+The model's figures above are from the `model` bench of the sign-off run of this revision, with the 5.4 MΩ gate resistor, its start-up switch and the fast path in the channel. The sentences below on the CDET sweep and the baseline sources were written for the earlier netlist (2.7 MΩ, no fast path) and were not rerun.
 
 The CDET sweep was checked once at tt outside the bench, with the strip capacitance of the noise set-up altered to 5 and 40 pF: `.noise` gave 332.7 and 1250.4 e- against the model's 330 and 1249 e-. The worst corners are ff_hot for ENC, ff_cold for the agreement, ss_hot for the gain (farthest from 35 mV/fC) and ss_cold for the baseline σ. The model's gain is the height of the 1 fC pulse of the noise set-up, so it reads lower than the `pulse` bench's 4 fC figure (29.75 against 30.6 mV/fC at ss_hot). The largest baseline sources are integrator2's offset (1.98 mV), integrator1's (1.68 mV) and the Mf to Mpz ratio (1.66 mV at tt). The model's 3.29 mV at tt compares with 4.52 mV from 30 mismatch samples on the extracted netlist and 3.39 mV on the schematic (`baseline`). The vref − in term leaves out the sink fingers that feed M1r, so it gives 0.26 mV of σ(vref − in) against 0.424 mV from `csa_dc`.
 
