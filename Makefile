@@ -88,7 +88,7 @@ mc-%: extract $(VENV)/installed
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
 
 crossing-%: extract
-	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$*
+	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 --out build/crossings/$*
 
 # records outside the sign-off: leakage, supply and power by block
 records: $(foreach bench,$(RECORD_BENCHES),$(addprefix record-$(bench)-,$(RECORD_CORNERS)))
