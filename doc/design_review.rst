@@ -204,4 +204,4 @@ The channel benches ran once at the crossing corners of ``benches/crossings.toml
      - 18.2
      - 64.4 (B1)
 
-The CSA loop gain at 5 MHz falls just below the own row of 16 dB at the two hot crossings with bcs passives, where the low supply and the short shaper time constants meet, while gain and peaking time stay well inside their rows there. The vref disturbance of a 15 fC pulse reaches 0.95 mV at ss, 1.14 V, 85 °C with bcs passives (limit 1 mV). Before the vref buffer's compensation was changed, that buffer's loop had only 45.2° at ff, −20 °C with wcs passives.
+The table above is from the runs before the fast path. With the fast path, its four copies on the CSA output and the start-up switch, ``make crossings`` on the extracted CSA and feedback gives 15.4 dB at 5 MHz at both hot crossings with bcs passives, and every fast-path row is met at all five crossings: fast gain 48.8 to 113.0 mV/fC, fast peaking time 36.7 to 44.1 ns, fast ENC 830 to 1241 e-, walk 13.6 to 15.8 ns, jitter at most 0.85 ns, fast recovery at most 0.63 µs with no false edge, and holder margin 86.4° or more (the datasheet's crossing table). The CSA loop gain at 5 MHz falls just below the own row of 16 dB at the two hot crossings with bcs passives, where the low supply and the short shaper time constants meet, while gain and peaking time stay well inside their rows there. The vref disturbance of a 15 fC pulse reaches 0.95 mV at ss, 1.14 V, 85 °C with bcs passives (limit 1 mV). Before the vref buffer's compensation was changed, that buffer's loop had only 45.2° at ff, −20 °C with wcs passives.
