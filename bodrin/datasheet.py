@@ -15,6 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from bodrin.ekv import q  # noqa: E402
 from bodrin.mcstats import read_figures, sample_number  # noqa: E402
 from bodrin.model import LABELS  # noqa: E402
 
@@ -27,8 +28,6 @@ CORNER_LABELS = {
     "ff_hot": "ff, 1.26 V, 85 °C, bcs",
 }
 CROSSINGS = ("ff_hot_low", "ss_hot_bcs", "ss_cold_bcs", "ff_cold_wcs", "ff_hot_wcs")
-CROSSING_BENCHES = ("pulse", "noise", "linearity", "recovery", "loop_csa", "loop_int", "fast_pulse", "fast_noise",
-                    "timing", "fast_recovery", "loop_fast")
 CROSSING_FIGURES = (
     ("noise", "enc_e", "ENC (e-)", ".0f"),
     ("pulse", "gain_mv_fc", "Gain (mV/fC)", ".1f"),
@@ -739,7 +738,7 @@ def write(sources, doc):
         vth_step=1.5 * figure(run, "fast_pulse", "tt", "fast_gain_mv_fc"),
         threshold_sigma=threshold.std(ddof=1), threshold_mean=threshold.mean(), threshold_count=len(threshold),
         supply_fc=abs(supply_fc), supply_fc_10uv=abs(supply_fc) * 0.01,
-        enc_fc=figure(run, "noise", "tt", "enc_e") * 1.602176634e-4,
+        enc_fc=figure(run, "noise", "tt", "enc_e") * q * 1e15,
         areas=area_table(read_areas(sources.areas)),
         leakage=leakage_table(sources.records),
         supply=supply_table(sources.records),
