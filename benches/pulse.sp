@@ -2,9 +2,9 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/channel_bench.spice
 
-* 4 fC of holes in a 10 ns trapezoid
+* 4 fC of holes in 0.5 ns, so the peak is timed from a charge that comes at once
 .param qfc=4
-Iq 0 strip PULSE(0 {qfc*1e-15/10e-9} 100n 1n 1n 9n 1)
+Iq 0 strip PULSE(0 {qfc*1e-15/0.5e-9} 100n 0.2n 0.2n 0.3n 1)
 
 .options method=gear
 .control
