@@ -4,7 +4,8 @@
 Vdd vdd 0 dc {vdd} PWL(0 0 1u {vdd})
 .include $ROOT/benches/channel_bench.spice
 
-.options method=gear
+* A tighter truncation error than the default, because the power-up stopped with timestep too small at ss and cold
+.options method=gear trtol=3
 .control
 set num_threads=1
 

@@ -27,7 +27,7 @@ CORNER_LABELS = {
     "ff_cold": "ff, 1.26 V, −20 °C, bcs",
     "ff_hot": "ff, 1.26 V, 85 °C, bcs",
 }
-CROSSINGS = ("ff_hot_low", "ss_hot_bcs", "ss_cold_bcs", "ff_cold_wcs", "ff_hot_wcs")
+CROSSINGS = ("ff_hot_low", "ff_cold_low", "ss_hot_bcs", "ss_cold_bcs", "ff_cold_wcs", "ff_hot_wcs")
 CROSSING_FIGURES = (
     ("noise", "enc_e", "ENC (e-)", ".0f"),
     ("pulse", "gain_mv_fc", "Gain (mV/fC)", ".1f"),
@@ -432,6 +432,9 @@ def crossing_table(crossings, pending):
         cells = []
         for crossing in CROSSINGS:
             folder = crossings / f"{bench}-{crossing}" / "spec" / bench / crossing
+            if fallbacks(folder / "run.log"):
+                cells.append("no operating point")
+                continue
             cells.append(f"{figure_from(folder, bench, crossing, name):{style}}")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     misses = [reason for key, reason in pending if key == "crossings"]
@@ -672,8 +675,8 @@ channel's own ENC of {enc_fc:.2f} fC at tt, so the supply and the detector's ret
 
 ### Crossing corners
 
-The channel benches at the crossing corners of `benches/crossings.toml` (`make crossings`): ff at 1.14 V and
-85 °C with bcs passives (ff_hot_low), and each process corner with the opposite passive corner.
+The channel benches at the crossing corners of `benches/crossings.toml` (`make crossings`): ff at 1.14 V with bcs
+passives at 85 °C (ff_hot_low) and −20 °C (ff_cold_low), and each process corner with the opposite passive corner.
 
 {crossings}
 

@@ -12,7 +12,7 @@ C {iopin.sym} -320 -370 0 0 {name=p2 lab=d}
 C {iopin.sym} -320 -340 0 0 {name=p3 lab=y}
 C {iopin.sym} -320 -310 0 0 {name=p4 lab=vss}
 T {Low-pass} -160 -260 0 0 0.4 0.4 {}
-T {About 10 ns from rppd into an NMOS gate.
+T {About 14 ns from rppd into an NMOS gate.
 The gate capacitance moves against the rppd
 corner, about 5 % either way, so the delay
 spreads less over the corners than the shaper's
@@ -21,7 +21,7 @@ the peaking window.} -160 200 0 0 0.2 0.2 {layer=8}
 N -120 0 -30 0 {lab=a}
 C {lab_pin.sym} -120 0 0 0 {name=l1 lab=a}
 T {a 1.006 V} -160 30 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/rppd.sym} 0 0 3 0 {name=Rb w=1u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 3 0 {name=Rb w=1u l=42.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 30 0 1300 0 {lab=b}
 C {lab_pin.sym} 1300 0 0 1 {name=l6 lab=b}
 T {b 1.006 V, no DC current in Rb} 440 20 0 0 0.25 0.25 {layer=4}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1400 -180 0 1 {name=l4 lab=vss}
 T {Differentiator resistor Rd} 1640 -320 0 0 0.4 0.4 {}
 T {(Rd + Rb + Rf) Cpz sets the shaping time,
 with Rf about 1.7 kohm from the CSA's follower} 1640 -280 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1760 -120 3 0 {name=Rd w=1u l=41.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 -120 3 0 {name=Rd w=1u l=44.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1790 -120 1880 -120 {lab=y}
 C {lab_pin.sym} 1880 -120 0 1 {name=l5 lab=y}
 T {y 0.818 V} 1900 -160 0 0 0.25 0.25 {layer=4}

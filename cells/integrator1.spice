@@ -8,9 +8,9 @@
 xamp ref sum drive nbias vdd vss opamp
 
 * Set the gain and the pole
-* about 76 kOhm, which centres the channel gain in its window over the corners (30.8 to 39.7 mV/fC)
-xrf out sum vss rppd w=1u l=61.9u b=3
-* about 0.43 pF, so that Rf1 Cf1 stays at 32.8 ns
+* about 69 kOhm, scaled with Rd so that the gain stays centred while Rf1 Cf1 sets the peaking time
+xrf out sum vss rppd w=1u l=66.4u b=3
+* about 0.44 pF, so that Rf1 Cf1 is 30.8 ns
 xcf out sum cap_cmim w=17.15u l=17.15u
 
 * Load the long nets

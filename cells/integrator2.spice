@@ -39,8 +39,8 @@ xbypass blbuf fbshift cap_cmim w=30u l=30u
 * refbuf moves during a pulse (1.10 mV at ff and hot with 7.5 kOhm, 0.75 mV with 10 kOhm).
 xrin1 in in1 vss rppd w=1u l=38.4u b=0
 xrin2 in1 plus vss rppd w=1u l=38.4u b=0
-* about 0.23 pF, a short pole that delays the pulse by about 2 ns to centre the peaking time
-xc3 in1 vss cap_cmim w=12.1u l=12.1u
+* about 0.24 pF, a short pole that delays the pulse by about 2 ns to centre the peaking time
+xc3 in1 vss cap_cmim w=12.5u l=12.5u
 xrbl1 plus bl1 vss rppd w=1u l=38.4u b=0
 xrbl2 bl1 bl2 vss rppd w=1u l=38.4u b=0
 xrbl3 bl2 bl3 vss rppd w=1u l=38.4u b=0
@@ -52,8 +52,8 @@ xrbl8 bl7 bl8 vss rppd w=1u l=38.4u b=0
 xrbl9 bl8 bl9 vss rppd w=1u l=38.4u b=0
 xrbl10 bl9 bl10 vss rppd w=1u l=38.4u b=0
 xrbl11 bl10 blbuf vss rppd w=1u l=38.4u b=0
-* about 0.28 pF, equal to the capacitor across G2 R on the other side so the divider stays balanced
-xc2 plus vss cap_cmim w=13.5u l=13.5u
+* about 0.30 pF, equal to the capacitor across G2 R on the other side so the divider stays balanced
+xc2 plus vss cap_cmim w=14u l=14u
 
 * Amplify the difference
 xamp plus minus drive nbias vdd vss opamp
@@ -71,10 +71,10 @@ xrfb9 fb8 fb9 vss rppd w=1u l=38.4u b=0
 xrfb10 fb9 fb10 vss rppd w=1u l=38.4u b=0
 xrfb11 fb10 out vss rppd w=1u l=38.4u b=0
 * Integrate in the feedback
-* about 0.28 pF across G2 R, so that G2 R C = 30 ns. With the capacitor here rather than all at
+* about 0.30 pF across G2 R, so that G2 R C = 32.6 ns. With the capacitor here rather than all at
 * the + input, the amplifier's noise gain falls from 1 + G2 to about 2 above 5 MHz, which
 * removes most of its noise between 10 and 100 MHz.
-xlead minus out cap_cmim w=13.5u l=13.5u
+xlead minus out cap_cmim w=14u l=14u
 
 * Load the long nets
 xwin in vss cparasitic c=20f

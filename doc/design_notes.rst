@@ -153,6 +153,16 @@ Start-up delayed by the refout filter
 Gain at ff and hot restored
   With the vref buffer's pair in triode at ff_hot, the buffered vref followed the signal current of the difference amplifier and lowered the gain there to 31.4 mV/fC with a peaking time of 86.5 ns (``pulse``). With the buffer in saturation the gain is 36.5 mV/fC and the peaking time 82.2 ns. The shorter pulse raises the series noise at ff_hot, so ENC there went from 976 to 984 e- although the shaper's own share fell from 245 to 133 e-.
 
+Peaking time of 69.3 ns at ff and cold
+  The ``pulse`` bench injected its 4 fC as a 10 ns trapezoid and timed the peak from the start of the current, which adds half the collection time, about 5 ns, to the channel's own peaking time, and the shaper had been centred with those 5 ns counted in the delay. With the charge in 0.5 ns, the peak came 69.3 ns after it at ff_cold, 70.1 ns at ff, 1.14 V, −20 °C and 70.4 ns at ss, 1.14 V, −20 °C, both with bcs passives, against at least 72 ns, and 102.2 ns at ss_hot (``pulse`` on the extracted CSA).
+
+  Rd, Rb, Rf1 and integrator2's three capacitors made 6 % larger moved the peak by 2.8 ns at ff_cold and 4.3 ns at ss_hot, so about 46 and 71 ns of the peaking time scale with R and C there, and 23 and 31 ns do not. Halving the op-amps' Miller capacitors took 3.6 and 6.0 ns off, so most of the delay that does not scale, and most of its spread, is the op-amps' own, which grows as their gm falls with temperature. The passives alone spread the scaled part by ×1.54, more than the window's ×1.5, so only the delay that does not scale keeps the range inside it, and halving the Miller capacitors would have gained about 0.2 ns at each end for less phase margin. An rhigh resistor, whose temperature coefficient opposes the op-amps' drift, spreads ±25 % over its corners against ±10 % for rppd, so it would widen the range.
+
+  Rd, Rb and Rf1 are now about 7 % longer and integrator2's capacitors about 7 % larger, which centres the range in the window: 72.7 ns at ff_cold to 107.4 ns at ss_hot (``signoff run signoff/bodrin.toml``), 0.7 and 0.6 ns inside its ends. The crossings give 73.5 ns (ff, 1.14 V, −20 °C, bcs) to 97.9 ns (ff, 1.26 V, −20 °C, wcs) (``make crossings``). At ff, 1.26 V, 85 °C with wcs passives the transient benches reached their operating point only through ngspice's transient fallback, and a copy of the ``pulse`` deck with an ``op`` before the transient gives 105.9 ns. The CSA loop gain at 5 MHz at the two hot crossings with bcs passives stays at 15.4 dB. Rf1 follows Rd, so the gain stays at 30.50 to 38.95 mV/fC. The longer shaping lowers the series noise, and ENC is 690.5 e- at tt and 811.9 e- at ff_hot in the same run, which meets the stretch row.
+
+Start-up transient stopped at ss and cold
+  After the shaper's resistors and capacitors changed, the ``startup`` transient at ss_cold stopped 16.8 µs into the power-up with timestep too small at ``ibias``. A maximum step of 40 ns instead of 50 ns, and a truncation tolerance of 3 instead of 7, each converge at all five corners with the same figures (199.45 µs at ss_cold). The bench uses the tighter tolerance, which ran faster.
+
 ENC at ff and hot
 -----------------
 

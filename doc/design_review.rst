@@ -26,7 +26,7 @@ The channel plan was reviewed before any circuit existed, by reading and hand ca
      - The delay that does not scale with R and C is 23 to 25 ns, and the rppd and cap_cmim corners move τ by ×0.81 to ×1.21, which alone fills the ±20 % window.
      - Blocks the peaking time at ss_hot
      - τ centred between ss_hot and ff_cold on the simulated delays. The shaper op-amps were made faster (about 300 MHz), which cut their delay from 28 to 11 ns at tt.
-     - ``pulse`` at every corner: 73.9 ns (ff_cold) to 106.4 ns (ss_hot).
+     - ``pulse``, 4 fC in 0.5 ns timed from its start: 72.7 ns (ff_cold) to 107.4 ns (ss_hot). A 10 ns charge had hidden 69.3 ns at ff_cold, so the shaper was re-centred (design notes).
    * - R4
      - M1 at 0.8 mA with 0.1 mA in the NMOS cascode gave a fold gain of 7 or more, so M1's Cgd added 5 to 8 pF to CT and ENC at 85 °C reached 860 to 930 e-.
      - Blocks ENC at 85 °C, spoils pole-zero cancellation

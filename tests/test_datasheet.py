@@ -78,3 +78,21 @@ def test_fallbacks_are_counted(tmp_path):
     assert datasheet.fallbacks(log) == 2
     with pytest.raises(datasheet.DatasheetError, match="is missing"):
         datasheet.fallbacks(tmp_path / "none.log")
+
+
+# Check that a crossing run that reached its operating point through the fallback shows no figure
+def test_crossing_without_operating_point(tmp_path):
+    for bench, name, _, _ in datasheet.CROSSING_FIGURES:
+        for crossing in datasheet.CROSSINGS:
+            folder = tmp_path / f"{bench}-{crossing}" / "spec" / bench / crossing
+            folder.mkdir(parents=True, exist_ok=True)
+            with open(folder / "run.log", "a") as log:
+                log.write(f"{name} = 12.5\n")
+    lost = tmp_path / "pulse-ff_hot_wcs" / "spec" / "pulse" / "ff_hot_wcs" / "run.log"
+    lost.write_text("Note: Transient op started\n" + lost.read_text())
+    table, _ = datasheet.crossing_table(tmp_path, [])
+    rows = {line.split(" | ")[0]: line.split(" | ")[1:] for line in table.splitlines()}
+    peaking = rows["| Peaking (ns)"]
+    assert peaking[datasheet.CROSSINGS.index("ff_hot_wcs")].rstrip(" |") == "no operating point"
+    assert peaking[datasheet.CROSSINGS.index("ff_cold_low")] == "12.5"
+    assert "no operating point" not in " ".join(rows["| ENC (e-)"])

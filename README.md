@@ -21,22 +21,22 @@ Every row of the specification, and the project's own rows for the fast path, fr
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
-| ENC, 20 pF, 90 ns | at most 900 e- | 828.5 e- (ff_hot) |
-| ENC at tt, stretch row | at most 700 e- | 705.1 e- (tt), missed |
-| Peaking time, 4 fC | 72 to 108 ns | 74.7 (ff_cold) to 107.5 ns (ss_hot) |
-| Gain, 4 fC | 29.75 to 40.25 mV/fC | 30.35 (ss_hot) to 38.76 mV/fC (ff_cold) |
-| Integral nonlinearity, 0 to 15 fC | at most 2 % | 1.06 % (ss_hot) |
-| Baseline sigma, 30 samples at tt | at most 8 mV | 3.09 mV |
-| Return to 1 % after 15 fC | at most 3 µs | 0.30 µs (ss_hot) |
+| ENC, 20 pF, 90 ns | at most 900 e- | 811.9 e- (ff_hot) |
+| ENC at tt, stretch row | at most 700 e- | 690.5 e- (tt) |
+| Peaking time, 4 fC | 72 to 108 ns | 72.7 (ff_cold) to 107.4 ns (ss_hot) |
+| Gain, 4 fC | 29.75 to 40.25 mV/fC | 30.50 (ss_hot) to 38.95 mV/fC (ff_cold) |
+| Integral nonlinearity, 0 to 15 fC | at most 2 % | 1.00 % (ss_hot) |
+| Baseline sigma, 30 samples at tt | at most 8 mV | 3.13 mV |
+| Return to 1 % after 15 fC | at most 3 µs | 0.32 µs (ss_hot) |
 | Power at tt, fast path included | at most 4 mW | 3.683 mW |
-| Phase margin: CSA, integrator1, integrator2 | at least 60° | 79.5° (ss_hot), 74.2° (ff_hot), 72.9° (ff_cold) |
+| Phase margin: CSA, integrator1, integrator2 | at least 60° | 79.5° (ss_hot), 74.8° (ff_hot), 72.7° (ff_cold) |
 | CSA loop gain at 5 MHz (own row) | at least 16 dB | 16.21 dB (ff_hot) |
-| Start-up of `out` and `fout` (own rows) | at most 300 µs | 198.5 µs (ss_cold), 208.6 µs (ss_hot) |
-| Model against `.noise` | at most 15 % | 0.72 % (ff_hot) |
-| Fast peaking time, 4 fC (own row) | 32 to 48 ns | 35.9 (ff_hot) to 45.6 ns (ss_cold) |
-| Fast gain, 1 fC (own row) | at least 40 mV/fC | 51.6 mV/fC (ss_cold) |
-| Fast ENC (own row) | at most 1400 e- | 1176 e- (ff_hot) |
-| Time walk, 2 to 15 fC (own row) | at most 25 ns | 17.1 ns (ss_hot) |
+| Start-up of `out` and `fout` (own rows) | at most 300 µs | 199.4 µs (ss_cold), 208.6 µs (ss_hot) |
+| Model against `.noise` | at most 15 % | 0.75 % (ff_hot) |
+| Fast peaking time, 4 fC (own row) | 32 to 48 ns | 35.8 (ff_hot) to 45.5 ns (ss_cold) |
+| Fast gain, 1 fC (own row) | at least 40 mV/fC | 51.7 mV/fC (ss_cold) |
+| Fast ENC (own row) | at most 1400 e- | 1178 e- (ff_hot) |
+| Time walk, 2 to 15 fC (own row) | at most 25 ns | 17.0 ns (ss_hot) |
 | Jitter at 4 fC, estimate (own row) | at most 2 ns | 0.87 ns (ss_hot) |
 | Threshold sigma, 30 samples at tt (own row) | at most 0.15 fC | 0.058 fC |
 
@@ -53,15 +53,15 @@ The fast path taps the CSA's buffered output `csabuf`, whose load is outside the
 | Fast path (sign-off run) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | Baseline at `fout` (V) | 0.254 | 0.244 | 0.240 | 0.264 | 0.268 | |
-| Gain Gf at 1 fC (mV/fC) | 75.8 | 51.6 | 51.6 | 109.4 | 82.5 | at least 40 |
-| Peaking time, 4 fC (ns) | 40.1 | 45.3 | 45.6 | 36.0 | 35.9 | 32 to 48 |
-| ENC, 20 pF (e-) | 1000 | 1070 | 885 | 957 | 1176 | at most 1400 |
-| Noise-hit rate at 1.5 fC, estimate (Hz) | 1.5e-12 | 3.5e-10 | 7.3e-18 | 3.0e-14 | 3.0e-7 | at most 1000 |
-| Walk, 2 to 15 fC (ns) | 14.4 | 17.1 | 16.5 | 12.2 | 13.1 | at most 25 |
-| Jitter at 4 fC, estimate (ns) | 0.76 | 0.87 | 0.87 | 0.77 | 0.71 | at most 2 |
-| Recovery after 15 fC (µs) | 0.54 | 0.57 | 0.55 | 0.48 | 0.21 | at most 1 |
+| Gain Gf at 1 fC (mV/fC) | 76.0 | 51.8 | 51.7 | 109.7 | 82.7 | at least 40 |
+| Peaking time, 4 fC (ns) | 40.0 | 45.2 | 45.5 | 35.9 | 35.8 | 32 to 48 |
+| ENC, 20 pF (e-) | 1001 | 1071 | 886 | 959 | 1178 | at most 1400 |
+| Noise-hit rate at 1.5 fC, estimate (Hz) | 1.6e-12 | 3.8e-10 | 7.9e-18 | 3.5e-14 | 3.4e-7 | at most 1000 |
+| Walk, 2 to 15 fC (ns) | 14.4 | 17.0 | 16.5 | 12.2 | 13.1 | at most 25 |
+| Jitter at 4 fC, estimate (ns) | 0.76 | 0.87 | 0.87 | 0.78 | 0.71 | at most 2 |
+| Recovery after 15 fC (µs) | 0.54 | 0.58 | 0.54 | 0.48 | 0.21 | at most 1 |
 | False `hit` edges in 5 µs | 0 | 0 | 0 | 0 | 0 | 0 |
-| Baseline move, 0 to 50 nA (fC) | 0.035 | 0.074 | 0.051 | 0.018 | 0.058 | at most 0.1 |
+| Baseline move, 0 to 50 nA (fC) | 0.034 | 0.074 | 0.050 | 0.018 | 0.058 | at most 0.1 |
 | Holder loop phase margin (°) | 89.0 | 90.3 | 89.7 | 87.6 | 90.4 | at least 60 |
 | Holder loop time constant (µs) | 6.0 | 11.9 | 8.3 | 3.0 | 9.2 | |
 | Bias loop, largest loop gain (dB) | −8.8 | −8.7 | −8.6 | −9.0 | −9.1 | at most −6 |
@@ -88,12 +88,12 @@ M1's drain current noise is read back through its response at `d1` and fitted as
 
 | Model, extracted CSA (`signoff run signoff/bodrin.toml`) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ENC at 20 pF, model (e-) | 701.9 | 736.0 | 603.2 | 683.6 | 822.6 |
-| ENC at 20 pF, `.noise` (e-) | 705.1 | 739.8 | 605.3 | 687.3 | 828.5 |
-| `enc_error_pct` (limit 15 %) | 0.47 | 0.52 | 0.34 | 0.54 | 0.72 |
-| ENC at 5 / 40 pF, model (e-) | 330 / 1255 | 365 / 1301 | 297 / 1075 | 304 / 1235 | 374 / 1469 |
-| Gain, 1 fC (mV/fC) | 33.07 | 29.70 | 30.86 | 37.38 | 36.00 |
-| Baseline σ, model (mV) | 3.29 | 3.27 | 3.48 | 3.38 | 3.32 |
+| ENC at 20 pF, model (e-) | 687.2 | 722.0 | 591.3 | 667.7 | 805.8 |
+| ENC at 20 pF, `.noise` (e-) | 690.5 | 725.8 | 591.5 | 671.5 | 811.9 |
+| `enc_error_pct` (limit 15 %) | 0.47 | 0.52 | 0.03 | 0.56 | 0.75 |
+| ENC at 5 / 40 pF, model (e-) | 328 / 1225 | 364 / 1271 | 297 / 1049 | 302 / 1205 | 372 / 1437 |
+| Gain, 1 fC (mV/fC) | 33.12 | 29.78 | 30.94 | 37.40 | 36.04 |
+| Baseline σ, model (mV) | 3.36 | 3.34 | 3.57 | 3.46 | 3.39 |
 
 The model's figures above are from the `model` bench of the sign-off run of this revision, with the 5.4 MΩ gate resistor, its start-up switch and the fast path in the channel. The sentences below on the CDET sweep and the baseline sources were written for the earlier netlist (2.7 MΩ, no fast path) and were not rerun.
 
@@ -113,7 +113,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (version 0.3.0), ngspice 45, xsche
 | `make mc` | Runs the mismatch benches with 30 fixed-seed samples at typical and prints each figure's mean, sigma and extreme samples. |
 | `make model` | Runs the `model` bench at every corner and prints the noise model's tables: ENC against the detector capacitance (5 to 40 pF) with its terms, the gain and the baseline sigma with its offset sources, and the worst corner of each figure. |
 | `make records` | Runs the leakage, supply and power-by-block records of `benches/records.toml` at tt and ff_hot, and the noise bench at 10 and 30 pF, outside the sign-off. |
-| `make crossings` | Runs the channel benches once at the crossing corners of `benches/crossings.toml` (ff at 1.14 V and 85 °C, and each process corner with the opposite passive corner), outside the sign-off. |
+| `make crossings` | Runs the channel benches once at the crossing corners of `benches/crossings.toml` (ff at 1.14 V with bcs passives at 85 and −20 °C, and each process corner with the opposite passive corner), outside the sign-off. |
 | `make layout` | Draws `csa` and `feedback` in Magic and writes `build/layout/CELL.gds`. |
 | `make extract` | Extracts `csa` with Magic and writes `build/merged/csa.spice`, with each set of parallel fingers as one device. Both configurations simulate this netlist. |
 | `make layout-png` | Draws the layout pictures of the datasheet and writes the cell sizes to `build/layout/area.txt`. |

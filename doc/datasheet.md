@@ -21,9 +21,9 @@ Levels from the `csa_dc`, `bias_dc`, `pulse` and `fast_pulse` benches of the sig
 |---|---|---|---|---|
 | `in` | input | 0.814 V | 0.651 to 0.983 V | Strip through its series resistors. Holes arrive here, and the CSA holds it as a virtual ground. |
 | `vref` | output | 0.823 V | 0.660 to 0.996 V | Strip bias, through the 1.5 MΩ bias resistor, a few mV above in. |
-| `out` | output | 0.273 V baseline | 0.262 to 0.297 V baseline, 0.723 to 0.864 V at the 15 fC peak | Rises from its baseline. Load 1 pF. |
+| `out` | output | 0.276 V baseline | 0.265 to 0.300 V baseline, 0.729 to 0.869 V at the 15 fC peak | Rises from its baseline. Load 1 pF. |
 | `fout` | output | 0.254 V baseline | 0.240 to 0.268 V baseline | Fast pulse, brought out for test. Rises from a baseline held at vbl. |
-| `vth` | input | 0.367 V | 0.318 to 0.429 V | Threshold of the discriminator, vbl + Qth·Gf from the chip (1.5 fC here). |
+| `vth` | input | 0.368 V | 0.318 to 0.429 V | Threshold of the discriminator, vbl + Qth·Gf from the chip (1.5 fC here). |
 | `hit` | output | 0 V, vdd while `fout` is above `vth` |  | CMOS, load 20 fF. |
 | `ibias` | input | 0.295 V | 0.232 to 0.354 V | 10 µA reference current into the cell, from a source of 10 MΩ or more. |
 | `vdd` | supply | 1.20 V | 1.14 to 1.26 V |  |
@@ -59,48 +59,48 @@ nevertheless simulated extracted. Rows that are not measured or missed are in th
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Shaped pulse for a 4 fC hole charge, typical corner | at least 70, at most 210 | 136.1 | mV | tt | 136.1 | 136.1 | met on the schematic |
-| Shaped pulse for a 4 fC hole charge, every corner | at least 70, at most 210 | 121.42 | mV | ss_hot | 121.42 | 155.05 | met on the schematic |
-| Equivalent noise charge, 20 pF strip, .noise through the shaper | at most 900 | 828.55 | e- | ff_hot | 605.26 | 828.55 | met on the schematic |
-| Equivalent noise charge at typical, extracted | at most 700 | 705.14 | e- | tt | 705.14 | 705.14 | missed on the schematic (stretch) |
-| Peaking time for 4 fC | at least 72, at most 108 | 107.46 | ns | ss_hot | 74.743 | 107.46 | met on the schematic |
-| Gain at 4 fC | at least 29.75, at most 40.25 | 30.354 | mV/fC | ss_hot | 30.354 | 38.763 | met on the schematic |
-| Integral nonlinearity over 0 to 15 fC, of full scale | at most 2 | 1.0583 | % | ss_hot | 0.7586 | 1.0583 | met on the schematic |
-| Baseline spread between channels, untrimmed | at most 8 | 3.0902 | mV | tt, sigma of 30 samples | 3.0902 | 3.0902 | met on the schematic |
-| Return to within 1 % of peak after 15 fC | at most 3 | 0.30474 | us | ss_hot | 0.24452 | 0.30474 | met on the schematic |
-| Supply power | at most 4 | 3.683 | mW | tt | 3.683 | 3.683 | met on the schematic |
+| Shaped pulse for a 4 fC hole charge, typical corner | at least 70, at most 210 | 136.72 | mV | tt | 136.72 | 136.72 | met on the schematic |
+| Shaped pulse for a 4 fC hole charge, every corner | at least 70, at most 210 | 121.99 | mV | ss_hot | 121.99 | 155.78 | met on the schematic |
+| Equivalent noise charge, 20 pF strip, .noise through the shaper | at most 900 | 811.88 | e- | ff_hot | 591.53 | 811.88 | met on the schematic |
+| Equivalent noise charge at typical, extracted | at most 700 | 690.47 | e- | tt | 690.47 | 690.47 | met on the schematic (stretch) |
+| Peaking time for 4 fC | at least 72, at most 108 | 107.37 | ns | ss_hot | 72.711 | 107.37 | met on the schematic |
+| Gain at 4 fC | at least 29.75, at most 40.25 | 30.497 | mV/fC | ss_hot | 30.497 | 38.946 | met on the schematic |
+| Integral nonlinearity over 0 to 15 fC, of full scale | at most 2 | 1.0003 | % | ss_hot | 0.71239 | 1.0003 | met on the schematic |
+| Baseline spread between channels, untrimmed | at most 8 | 3.1284 | mV | tt, sigma of 30 samples | 3.1284 | 3.1284 | met on the schematic |
+| Return to within 1 % of peak after 15 fC | at most 3 | 0.32455 | us | ss_hot | 0.20688 | 0.32455 | met on the schematic |
+| Supply power | at most 4 | 3.6833 | mW | tt | 3.6833 | 3.6833 | met on the schematic |
 | CSA loop phase margin, 20 pF at the input | at least 60 | 79.452 | deg | ss_hot | 79.452 | 82.864 | met on the schematic |
-| First integrator loop phase margin | at least 60 | 74.192 | deg | ff_hot | 74.192 | 81.274 | met on the schematic |
-| Second integrator loop phase margin | at least 60 | 72.863 | deg | ff_cold | 72.863 | 78.683 | met on the schematic |
-| Model ENC against transistor .noise | at most 15 | 0.7188 | % | ff_hot | 0.3382 | 0.7188 | met on the schematic |
-| Power-up from a 1 us supply ramp until out stays within 2 mV of its operating point | at most 300 | 198.46 | us | ss_cold | 183.75 | 198.46 | met on the schematic |
-| Largest move of vref during a 15 fC pulse, which integrator2's buffers keep off the reference | at most 1 | 0.74086 | mV | ff_hot | 0.37233 | 0.74086 | met on the schematic |
+| First integrator loop phase margin | at least 60 | 74.823 | deg | ff_hot | 74.823 | 81.342 | met on the schematic |
+| Second integrator loop phase margin | at least 60 | 72.694 | deg | ff_cold | 72.694 | 78.248 | met on the schematic |
+| Model ENC against transistor .noise | at most 15 | 0.7506 | % | ff_hot | 0.03072 | 0.7506 | met on the schematic |
+| Power-up from a 1 us supply ramp until out stays within 2 mV of its operating point | at most 300 | 199.45 | us | ss_cold | 185.67 | 199.45 | met on the schematic |
+| Largest move of vref during a 15 fC pulse, which integrator2's buffers keep off the reference | at most 1 | 0.74035 | mV | ff_hot | 0.36876 | 0.74035 | met on the schematic |
 | vref above in, so that the bias-resistor current adds to the leakage and never reverses | at least 5, at most 15 | 13.081 | mV | ff_hot | 8.463 | 13.081 | met on the schematic |
 | Spread of vref above in between channels | at most 0.6 | 0.40186 | mV | tt, sigma of 30 samples | 0.40186 | 0.40186 | met on the schematic |
-| Return to the 1 % band after 15 fC in every one of 30 mismatch samples | at most 3 | 0.37174 | us | tt sample 10 | 0.24523 | 0.37174 | met on the schematic |
+| Return to the 1 % band after 15 fC in every one of 30 mismatch samples | at most 3 | 0.39292 | us | tt sample 10 | 0.2615 | 0.39292 | met on the schematic |
 | CSA open-loop gain with its load, so that the charge reaching Cf does not depend on CT | at least 80 | 88.069 | dB | ss_hot | 88.069 | 94.641 | met on the schematic |
 | Input offset spread of the shaper op-amp | at most 0.5 | 0.3534 | mV | tt, sigma of 30 samples | 0.3534 | 0.3534 | met on the schematic |
-| Phase margin of the weaker of the vref and vbl buffer loops | at least 60 | 67.371 | deg | ff_hot | 67.371 | 83.625 | met on the schematic |
-| Least drain-source voltage above saturation over the devices of the shaper's op-amps, buffers and vbl level shifter, at the channel's operating point | at least 20 | 27.998 | mV | ff_hot | 27.998 | 110.96 | met on the schematic |
+| Phase margin of the weaker of the vref and vbl buffer loops | at least 60 | 67.379 | deg | ff_hot | 67.379 | 83.632 | met on the schematic |
+| Least drain-source voltage above saturation over the devices of the shaper's op-amps, buffers and vbl level shifter, at the channel's operating point | at least 20 | 28.002 | mV | ff_hot | 28.002 | 110.97 | met on the schematic |
 | CSA loop gain at 5 MHz, where the shaped signal is, so that gain and peaking time do not follow gm1 and the strip capacitance | at least 16 | 16.21 | dB | ff_hot | 16.21 | 19.192 | met on the schematic |
 | Phase margin of the NMOS cascode's booster loop, with the CSA loop closed | at least 60 | 63.72 | deg | ff_cold | 63.72 | 68.114 | met on the schematic |
 | Phase margin of the load cascode's booster loop, with the CSA loop closed | at least 60 | 65.569 | deg | ff_cold | 65.569 | 69.797 | met on the schematic |
 | Drain-source voltage above saturation left to the NMOS cascode when out sits 150 mV below rest | at least 30 |  | mV |  |  |  | not measured |
 | Smallest drain-source voltage above saturation at rest in the CSA signal path, boosters and feedback | at least 20 |  | mV |  |  |  | not measured |
 | Smallest drain-source voltage above saturation of the bias cell's copies, cascodes and replicas | at least 20 | 24.788 | mV | ss_cold | 24.788 | 136.86 | met on the schematic |
-| Fast path, 4 fC, from the start of the charge pulse to the peak of fout | at least 32, at most 48 | 45.588 | ns | ss_cold | 35.88 | 45.588 | met on the schematic |
-| Fast path height at fout for 1 fC | at least 40 | 51.585 | mV/fC | ss_cold | 51.585 | 109.43 | met on the schematic |
-| Fast path ENC on the 20 pF strip, .noise at fout from 1 kHz to 1 GHz over the 1 fC height | at most 1400 | 1175.6 | e- | ff_hot | 885.04 | 1175.6 | met on the schematic |
-| Rice's rate of noise crossings 1.5 fC above the fast baseline, an estimate from .noise at fout | at most 1000 | 3.0193e-07 | Hz | ff_hot | 7.3195e-18 | 3.0193e-07 | met on the schematic |
-| Move of the fast baseline from 0 to 50 nA of strip leakage, referred to the input | at most 0.1 | 0.073937 | fC | ss_hot | 0.017622 | 0.073937 | met on the schematic |
+| Fast path, 4 fC, from the start of the charge pulse to the peak of fout | at least 32, at most 48 | 45.521 | ns | ss_cold | 35.802 | 45.521 | met on the schematic |
+| Fast path height at fout for 1 fC | at least 40 | 51.676 | mV/fC | ss_cold | 51.676 | 109.69 | met on the schematic |
+| Fast path ENC on the 20 pF strip, .noise at fout from 1 kHz to 1 GHz over the 1 fC height | at most 1400 | 1177.8 | e- | ff_hot | 885.62 | 1177.8 | met on the schematic |
+| Rice's rate of noise crossings 1.5 fC above the fast baseline, an estimate from .noise at fout | at most 1000 | 3.4115e-07 | Hz | ff_hot | 7.8825e-18 | 3.4115e-07 | met on the schematic |
+| Move of the fast baseline from 0 to 50 nA of strip leakage, referred to the input | at most 0.1 | 0.073745 | fC | ss_hot | 0.017558 | 0.073745 | met on the schematic |
 | Phase margin of the fast baseline holder's loop | at least 60 | 87.576 | deg | ff_cold | 87.576 | 90.435 | met on the schematic |
 | Largest loop gain of the fast shaper's constant-gm bias, a positive-feedback loop that never reaches unity gain | at most -6 | -8.5788 | dB | ss_cold | -9.125 | -8.5788 | met on the schematic |
-| Power-up from a 1 us supply ramp until fout stays within 5 mV of its operating point | at most 300 | 208.56 | us | ss_hot | 169.27 | 208.56 | met on the schematic |
-| Spread of the time at which hit rises for 2 to 15 fC, threshold 1.5 fC above the fast baseline | at most 25 | 17.093 | ns | ss_hot | 12.241 | 17.093 | met on the schematic |
-| Jitter of hit at 4 fC, an estimate from .noise: rms noise at fout over the slope of fout at the threshold | at most 2 | 0.87084 | ns | ss_hot | 0.7141 | 0.87084 | met on the schematic |
-| Time after 15 fC until hit has fallen and fout is back within 5 mV of its baseline | at most 1 | 0.57297 | us | ss_hot | 0.2078 | 0.57297 | met on the schematic |
+| Power-up from a 1 us supply ramp until fout stays within 5 mV of its operating point | at most 300 | 208.55 | us | ss_hot | 169.26 | 208.55 | met on the schematic |
+| Spread of the time at which hit rises for 2 to 15 fC, threshold 1.5 fC above the fast baseline | at most 25 | 17.031 | ns | ss_hot | 12.211 | 17.031 | met on the schematic |
+| Jitter of hit at 4 fC, an estimate from .noise: rms noise at fout over the slope of fout at the threshold | at most 2 | 0.87038 | ns | ss_hot | 0.71384 | 0.87038 | met on the schematic |
+| Time after 15 fC until hit has fallen and fout is back within 5 mV of its baseline | at most 1 | 0.57611 | us | ss_hot | 0.21296 | 0.57611 | met on the schematic |
 | Edges of hit over 5 us from the operating point with no charge and the threshold at 1.5 fC, oscillation included | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Spread of the threshold referred to the input between channels, with vth at vbl plus 1.5 fC times the fast gain | at most 0.15 | 0.057903 | fC | tt, sigma of 30 samples | 0.057903 | 0.057903 | met on the schematic |
+| Spread of the threshold referred to the input between channels, with vth at vbl plus 1.5 fC times the fast gain | at most 0.15 | 0.057793 | fC | tt, sigma of 30 samples | 0.057793 | 0.057793 | met on the schematic |
 
 ### Shaped pulse
 
@@ -121,7 +121,7 @@ from the `linearity` bench at the five corners.
 ### Noise against detector capacitance
 
 The lines are the noise model of the `model` bench at each corner. The points are the transistor-level `.noise`
-of the `noise` bench at tt: 443 e- at 10 pF, 705 e- at 20 pF, 981 e- at 30 pF. The 20 pF point is from the sign-off run, the others from the
+of the `noise` bench at tt: 437 e- at 10 pF, 690 e- at 20 pF, 958 e- at 30 pF. The 20 pF point is from the sign-off run, the others from the
 `noise_cdet` record (`make records`).
 
 ![ENC against detector capacitance](datasheet/enc_cdet.png)
@@ -129,7 +129,7 @@ of the `noise` bench at tt: 443 e- at 10 pF, 705 e- at 20 pF, 981 e- at 30 pF. T
 ### Baseline
 
 The baseline at `out` of 30 fixed-seed mismatch samples at tt, from the `baseline` bench of the
-sign-off run: mean 273.9 mV, sigma 3.09 mV.
+sign-off run: mean 276.8 mV, sigma 3.13 mV.
 
 ![Baseline histogram](datasheet/baseline.png)
 
@@ -156,15 +156,15 @@ rows, are in the performance table above.
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Baseline at `fout` (V) | 0.254 | 0.244 | 0.240 | 0.264 | 0.268 |
-| Gain Gf at 1 fC (mV/fC) | 75.8 | 51.6 | 51.6 | 109.4 | 82.5 |
-| Peaking time, 4 fC (ns) | 40.1 | 45.2 | 45.6 | 36.0 | 35.9 |
-| ENC, 20 pF (e-) | 1000 | 1070 | 885 | 957 | 1176 |
-| Noise hits at 1.5 fC, estimate (Hz) | 1.5e-12 | 3.5e-10 | 7.3e-18 | 3.0e-14 | 3.0e-07 |
-| Walk, 2 to 15 fC (ns) | 14.4 | 17.1 | 16.5 | 12.2 | 13.1 |
-| Jitter at 4 fC, estimate (ns) | 0.76 | 0.87 | 0.87 | 0.77 | 0.71 |
-| Recovery after 15 fC (µs) | 0.54 | 0.57 | 0.55 | 0.48 | 0.21 |
+| Gain Gf at 1 fC (mV/fC) | 76.0 | 51.8 | 51.7 | 109.7 | 82.7 |
+| Peaking time, 4 fC (ns) | 40.0 | 45.2 | 45.5 | 35.9 | 35.8 |
+| ENC, 20 pF (e-) | 1001 | 1071 | 886 | 959 | 1178 |
+| Noise hits at 1.5 fC, estimate (Hz) | 1.6e-12 | 3.8e-10 | 7.9e-18 | 3.5e-14 | 3.4e-07 |
+| Walk, 2 to 15 fC (ns) | 14.4 | 17.0 | 16.5 | 12.2 | 13.1 |
+| Jitter at 4 fC, estimate (ns) | 0.76 | 0.87 | 0.87 | 0.78 | 0.71 |
+| Recovery after 15 fC (µs) | 0.54 | 0.58 | 0.54 | 0.48 | 0.21 |
 | `hit` edges in 5 µs without charge | 0 | 0 | 0 | 0 | 0 |
-| Baseline move, 0 to 50 nA (fC) | 0.035 | 0.074 | 0.051 | 0.018 | 0.058 |
+| Baseline move, 0 to 50 nA (fC) | 0.034 | 0.074 | 0.050 | 0.018 | 0.058 |
 | Holder loop phase margin (°) | 89.0 | 90.3 | 89.7 | 87.6 | 90.4 |
 | Start-up of `fout` (µs) | 190 | 209 | 201 | 169 | 177 |
 
@@ -184,61 +184,61 @@ in the same run.
 
 | Corner | 5 pF | 10 pF | 20 pF | 30 pF | 40 pF | Model, 20 pF | .noise, 20 pF | Error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 330 | 440 | 702 | 978 | 1255 | 701.9 | 705.1 | 0.5 |
-| ss_hot | 365 | 474 | 736 | 1016 | 1301 | 736.0 | 739.8 | 0.5 |
-| ss_cold | 297 | 386 | 603 | 838 | 1075 | 603.2 | 605.3 | 0.3 |
-| ff_cold | 304 | 419 | 684 | 959 | 1235 | 683.6 | 687.3 | 0.5 |
-| ff_hot | 374 | 510 | 823 | 1146 | 1469 | 822.6 | 828.5 | 0.7 |
+| tt | 328 | 434 | 687 | 956 | 1225 | 687.2 | 690.5 | 0.5 |
+| ss_hot | 364 | 468 | 722 | 994 | 1271 | 722.0 | 725.8 | 0.5 |
+| ss_cold | 297 | 382 | 591 | 819 | 1049 | 591.3 | 591.5 | 0.0 |
+| ff_cold | 302 | 412 | 668 | 935 | 1205 | 667.7 | 671.5 | 0.6 |
+| ff_hot | 372 | 503 | 806 | 1122 | 1437 | 805.8 | 811.9 | 0.8 |
 
 ENC terms at 20 pF (e- rms), which add in quadrature:
 
 | Term | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Strip, 42 ohm | 375 | 369 | 318 | 385 | 441 |
-| M1, PMOS input | 342 | 378 | 296 | 313 | 395 |
-| Interconnect, 15 ohm | 224 | 221 | 190 | 230 | 264 |
-| Cable, 12.7 ohm | 206 | 203 | 175 | 212 | 243 |
-| M6, AC-coupled NMOS input | 171 | 180 | 139 | 165 | 208 |
-| Rg, NMOS gate resistor | 170 | 181 | 140 | 165 | 211 |
-| Bias resistor | 128 | 154 | 127 | 105 | 127 |
-| R5, sink degeneration | 119 | 124 | 101 | 115 | 136 |
-| M5, fold sink | 105 | 115 | 81 | 98 | 134 |
-| M2, input cascode | 78 | 84 | 64 | 74 | 102 |
-| integrator2 resistors | 77 | 87 | 73 | 67 | 79 |
-| Mf, feedback current | 73 | 82 | 76 | 67 | 79 |
-| Rf1 | 69 | 79 | 65 | 60 | 73 |
-| Booster B1 | 63 | 75 | 50 | 58 | 78 |
-| R4, load degeneration | 54 | 59 | 45 | 51 | 65 |
-| integrator1 op-amp | 50 | 58 | 41 | 44 | 62 |
-| Leakage | 49 | 54 | 53 | 44 | 44 |
-| M4, load | 48 | 52 | 36 | 44 | 62 |
+| Strip, 42 ohm | 363 | 358 | 308 | 373 | 429 |
+| M1, PMOS input | 335 | 371 | 291 | 306 | 387 |
+| Interconnect, 15 ohm | 217 | 214 | 184 | 223 | 256 |
+| Cable, 12.7 ohm | 200 | 197 | 170 | 205 | 236 |
+| Rg, NMOS gate resistor | 173 | 184 | 142 | 168 | 215 |
+| M6, AC-coupled NMOS input | 166 | 176 | 136 | 161 | 203 |
+| Bias resistor | 132 | 159 | 132 | 109 | 131 |
+| R5, sink degeneration | 115 | 120 | 97 | 112 | 132 |
+| M5, fold sink | 102 | 112 | 79 | 95 | 130 |
+| M2, input cascode | 77 | 83 | 63 | 73 | 100 |
+| Mf, feedback current | 76 | 85 | 79 | 70 | 81 |
+| integrator2 resistors | 74 | 84 | 70 | 64 | 77 |
+| Rf1 | 69 | 79 | 64 | 60 | 73 |
+| Booster B1 | 60 | 72 | 49 | 55 | 75 |
+| R4, load degeneration | 53 | 57 | 43 | 49 | 63 |
+| Leakage | 50 | 55 | 55 | 45 | 46 |
+| integrator1 op-amp | 48 | 56 | 39 | 43 | 60 |
 | Rd and Rb, differentiator | 47 | 53 | 44 | 41 | 49 |
-| integrator2 op-amp | 44 | 51 | 41 | 38 | 48 |
-| vref and vbl buffers | 40 | 48 | 37 | 34 | 44 |
-| Bias cell | 28 | 31 | 26 | 25 | 31 |
-| Mpz, pole-zero copies | 25 | 28 | 25 | 22 | 27 |
-| Booster B2 | 17 | 19 | 11 | 16 | 27 |
-| Shaper, other | 7 | 5 | 6 | 11 | 8 |
+| M4, load | 46 | 51 | 35 | 43 | 60 |
+| integrator2 op-amp | 43 | 50 | 40 | 37 | 47 |
+| vref and vbl buffers | 40 | 47 | 37 | 34 | 43 |
+| Bias cell | 28 | 31 | 27 | 25 | 31 |
+| Mpz, pole-zero copies | 25 | 28 | 26 | 23 | 28 |
+| Booster B2 | 16 | 18 | 11 | 15 | 26 |
+| Shaper, other | 7 | 5 | 5 | 11 | 8 |
 | CSA, other | 2 | 2 | 2 | 2 | 8 |
-| M3 and M4c, cascodes | 1 | 2 | 1 | 1 | 2 |
+| M3 and M4c, cascodes | 1 | 1 | 1 | 1 | 2 |
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Spread |
 |---|---|---|---|---|---|---|
-| Gain (mV/fC) | 33.07 | 29.70 | 30.86 | 37.38 | 36.00 | 29.70 to 37.38 |
-| Baseline sigma (mV) | 3.29 | 3.27 | 3.48 | 3.38 | 3.32 | 3.27 to 3.48 |
+| Gain (mV/fC) | 33.12 | 29.78 | 30.94 | 37.40 | 36.04 | 29.78 to 37.40 |
+| Baseline sigma (mV) | 3.36 | 3.34 | 3.57 | 3.46 | 3.39 | 3.34 to 3.57 |
 
 Baseline offset sources at tt, each with its sensitivity at `out` (V/V, or V/A for the current
 between Mf and the Mpz copies) and its sigma (V, or A):
 
 | Source | Sensitivity | Sigma of the source | Sigma at out (mV) |
 |---|---|---|---|
-| integrator1 op-amp offset | 5.406 | 0.00031 | 1.68 |
+| integrator1 op-amp offset | 5.41 | 0.00031 | 1.68 |
 | integrator2 op-amp offset | 6.369 | 0.00031 | 1.98 |
-| vref buffer offset | 0.02088 | 0.000643 | 0.01 |
+| vref buffer offset | 0.02381 | 0.000643 | 0.02 |
 | vbl buffer and follower offset | 1.13 | 0.000871 | 0.98 |
-| vref − in, M1 against its replica | -2.315 | 0.000262 | 0.61 |
-| Mf against the Mpz copies | 3.464e+05 | 4.81e-09 | 1.67 |
-| vbl divider ratio | -0.9575 | 0.000152 | 0.15 |
+| vref − in, M1 against its replica | -2.482 | 0.000262 | 0.65 |
+| Mf against the Mpz copies | 3.711e+05 | 4.82e-09 | 1.79 |
+| vbl divider ratio | -0.9576 | 0.000152 | 0.15 |
 
 ## Layout
 
@@ -262,12 +262,12 @@ The `leakage` record (`make records`) steps the detector's leakage current.
 
 | Corner | Leakage (nA) | Baseline (mV) | Gain (mV/fC) | INL (%) |
 |---|---|---|---|---|
-| tt | 0 | 255.8 | 32.76 | 1.44 |
-| tt | 5 | 273.1 | 34.02 | 1.04 |
-| tt | 50 | 428.8 | 38.08 | 0.17 |
-| ff_hot | 0 | 281.1 | 36.03 | 1.07 |
-| ff_hot | 5 | 296.7 | 37.09 | 0.85 |
-| ff_hot | 50 | 243.6 | 0.11 | 12.15 |
+| tt | 0 | 257.4 | 32.82 | 1.36 |
+| tt | 5 | 276.0 | 34.12 | 0.97 |
+| tt | 50 | 442.8 | 38.14 | 0.26 |
+| ff_hot | 0 | 283.6 | 36.08 | 1.02 |
+| ff_hot | 5 | 300.4 | 37.16 | 0.80 |
+| ff_hot | 50 | 243.6 | 0.11 | 12.29 |
 
 At ff_hot, 9 of the record's operating points converged only through ngspice's transient fallback, which can leave the CSA at the supply. Its rows there are therefore not all measurements: a gain far below the others marks a run with the CSA at the supply.
 
@@ -278,8 +278,8 @@ to the input.
 
 | Corner | out per mV of supply step (mV) | Charge per mV (fC) | ENC per µV/√Hz of supply noise (e-) |
 |---|---|---|---|
-| tt | 408 | 12.3 | 2.8e+05 |
-| ff_hot | 427 | 11.8 | 2.9e+05 |
+| tt | 409 | 12.3 | 2.71e+05 |
+| ff_hot | 427 | 11.8 | 2.82e+05 |
 
 Noise between `vdd` and the detector's return therefore reaches the input as charge, 12.3 fC for every
 mV at tt. A step of only 10 µV on the supply gives the pulse of 0.12 fC, as large as the
@@ -287,32 +287,32 @@ channel's own ENC of 0.11 fC at tt, so the supply and the detector's return must
 
 ### Crossing corners
 
-The channel benches at the crossing corners of `benches/crossings.toml` (`make crossings`): ff at 1.14 V and
-85 °C with bcs passives (ff_hot_low), and each process corner with the opposite passive corner.
+The channel benches at the crossing corners of `benches/crossings.toml` (`make crossings`): ff at 1.14 V with bcs
+passives at 85 °C (ff_hot_low) and −20 °C (ff_cold_low), and each process corner with the opposite passive corner.
 
-| Figure | ff_hot_low | ss_hot_bcs | ss_cold_bcs | ff_cold_wcs | ff_hot_wcs |
-|---|---|---|---|---|---|
-| ENC (e-) | 834 | 844 | 690 | 602 | 728 |
-| Gain (mV/fC) | 36.9 | 36.5 | 38.4 | 32.2 | 31.0 |
-| Peaking (ns) | 83.1 | 83.1 | 75.8 | 98.2 | 106.1 |
-| INL (%) | 0.76 | 1.30 | 0.99 | 0.73 | 0.63 |
-| Recovery (µs) | 0.30 | 0.29 | 0.20 | 0.28 | 0.42 |
-| CSA PM (°) | 82.3 | 81.2 | 82.5 | 81.7 | 80.8 |
-| CSA loop gain 5 MHz (dB) | 15.4 | 15.4 | 17.6 | 20.0 | 17.8 |
-| integrator1 PM (°) | 73.5 | 71.4 | 74.0 | 83.8 | 81.1 |
-| integrator2 PM (°) | 75.3 | 74.5 | 72.4 | 77.6 | 79.0 |
-| Fast gain (mV/fC) | 68.3 | 48.8 | 50.7 | 113.0 | 87.3 |
-| Fast peaking (ns) | 36.7 | 37.7 | 37.3 | 44.1 | 42.8 |
-| Fast ENC (e-) | 1186 | 1241 | 1034 | 830 | 1020 |
-| Walk (ns) | 13.6 | 14.4 | 13.6 | 15.1 | 15.8 |
-| Jitter, estimate (ns) | 0.74 | 0.84 | 0.82 | 0.85 | 0.75 |
-| Fast recovery (µs) | 0.19 | 0.37 | 0.36 | 0.63 | 0.41 |
-| False hit edges | 0 | 0 | 0 | 0 | 0 |
-| Holder PM (°) | 91.3 | 91.1 | 90.6 | 86.4 | 89.7 |
+| Figure | ff_hot_low | ff_cold_low | ss_hot_bcs | ss_cold_bcs | ff_cold_wcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| ENC (e-) | 817 | 674 | 825 | 674 | 590 | 715 |
+| Gain (mV/fC) | 37.0 | 38.8 | 36.7 | 38.6 | 32.3 | no operating point |
+| Peaking (ns) | 81.2 | 73.5 | 81.2 | 73.8 | 97.9 | no operating point |
+| INL (%) | 0.70 | 0.91 | 1.25 | 0.95 | 0.67 | no operating point |
+| Recovery (µs) | 0.31 | 0.21 | 0.30 | 0.21 | 0.30 | no operating point |
+| CSA PM (°) | 82.3 | 83.1 | 81.2 | 82.5 | 81.7 | 80.8 |
+| CSA loop gain 5 MHz (dB) | 15.4 | 17.7 | 15.4 | 17.6 | 20.0 | 17.8 |
+| integrator1 PM (°) | 74.2 | 76.1 | 72.1 | 74.4 | 83.8 | 81.3 |
+| integrator2 PM (°) | 75.5 | 72.8 | 74.6 | 72.3 | 77.2 | 78.6 |
+| Fast gain (mV/fC) | 68.5 | 85.9 | 48.9 | 50.8 | 113.2 | no operating point |
+| Fast peaking (ns) | 36.6 | 36.5 | 37.7 | 37.2 | 44.1 | no operating point |
+| Fast ENC (e-) | 1188 | 972 | 1243 | 1036 | 831 | 1021 |
+| Walk (ns) | 13.6 | 12.6 | 14.3 | 13.6 | 15.1 | no operating point |
+| Jitter, estimate (ns) | 0.74 | 0.75 | 0.84 | 0.82 | 0.86 | no operating point |
+| Fast recovery (µs) | 0.19 | 0.44 | 0.37 | 0.36 | 0.63 | no operating point |
+| False hit edges | 0 | 0 | 0 | 0 | 0 | no operating point |
+| Holder PM (°) | 91.3 | 88.4 | 91.1 | 90.6 | 86.4 | 89.7 |
 
 Misses at the crossings:
 
-- make crossings misses one own row outside CI: the CSA loop gain at 5 MHz is 15.4 dB at ff, 1.14 V, 85 C and at ss, 1.14 V, 85 C, both with bcs passives, against at least 16 dB (loop_csa on the extracted CSA and feedback, with the four fast copies and the start-up switch; 15.9 and 15.8 dB before them); every specification row and every fast-path row is met at the five crossings
+- make crossings misses one own row outside CI: the CSA loop gain at 5 MHz is 15.4 dB at ff, 1.14 V, 85 C and at ss, 1.14 V, 85 C, both with bcs passives, against at least 16 dB (loop_csa on the extracted CSA and feedback, with the four fast copies and the start-up switch; 15.9 and 15.8 dB before them); at ff, 1.26 V, 85 C with wcs passives the transient benches (pulse, linearity, recovery, fast_pulse, timing, fast_recovery) reach their operating point only through ngspice's transient fallback, with the CSA output at the supply, so make crossings has no figure of theirs there; copies of those decks with an op before the transient converge by source stepping and meet every row there (peaking time 105.9 ns, gain 31.2 mV/fC, INL 0.58 %, recovery 0.44 us, fast peaking time 42.7 ns, fast gain 87.6 mV/fC, walk 15.8 ns, jitter 0.75 ns, fast recovery 0.41 us, no false edge); the peaking time at the other crossings is 73.5 ns (ff, 1.14 V, -20 C, bcs) to 97.9 ns (ff, 1.26 V, -20 C, wcs), and every other specification row and fast-path row is met at the crossings
 
 ## Open items
 
@@ -322,6 +322,5 @@ Every figure not met, and every part not yet built, as `signoff/pending` lists i
 |---|---|
 | `bodrin:spec:csa_saturation` | tool: signoff rewrites the device probes of csa_op on an extracted netlist (xcsa.xm4.nsg13_lv_pmos becomes xcsa.xm4_nsg13_lv_pmos, which the merged netlist does not hold), so the row cannot be judged extracted; on the schematic, whose operating point the extracted wiring capacitance does not move, the smallest margin is 24.2 mV (XMf at ss_hot) against at least 20 (signoff sim signoff/bodrin.toml csa_op --schematic at the five corners) |
 | `bodrin:spec:cascode_room` | tool: the same device probes (the NMOS cascode's saturation voltage) cannot be read on the extracted netlist; on the schematic the room is 30.6 mV at ss_hot to 187.3 mV at ff_cold against at least 30 (signoff sim signoff/bodrin.toml csa_op --schematic at the five corners, with the start-up switch) |
-| `stretch` | the stretch row enc_typical is missed by 5.1 e-: 705.1 e- at tt on the extracted CSA with the 5.4 Mohm gate resistor, its start-up switch and the fast path in the channel, against at most 700 (signoff run signoff/bodrin.toml); the fourth attempt (design notes) gained 2 to 6 e-, because the gate line's noise current is set by its segments nearest gco; it gates nothing |
-| `crossings` | make crossings misses one own row outside CI: the CSA loop gain at 5 MHz is 15.4 dB at ff, 1.14 V, 85 C and at ss, 1.14 V, 85 C, both with bcs passives, against at least 16 dB (loop_csa on the extracted CSA and feedback, with the four fast copies and the start-up switch; 15.9 and 15.8 dB before them); every specification row and every fast-path row is met at the five crossings |
+| `crossings` | make crossings misses one own row outside CI: the CSA loop gain at 5 MHz is 15.4 dB at ff, 1.14 V, 85 C and at ss, 1.14 V, 85 C, both with bcs passives, against at least 16 dB (loop_csa on the extracted CSA and feedback, with the four fast copies and the start-up switch; 15.9 and 15.8 dB before them); at ff, 1.26 V, 85 C with wcs passives the transient benches (pulse, linearity, recovery, fast_pulse, timing, fast_recovery) reach their operating point only through ngspice's transient fallback, with the CSA output at the supply, so make crossings has no figure of theirs there; copies of those decks with an op before the transient converge by source stepping and meet every row there (peaking time 105.9 ns, gain 31.2 mV/fC, INL 0.58 %, recovery 0.44 us, fast peaking time 42.7 ns, fast gain 87.6 mV/fC, walk 15.8 ns, jitter 0.75 ns, fast recovery 0.41 us, no false edge); the peaking time at the other crossings is 73.5 ns (ff, 1.14 V, -20 C, bcs) to 97.9 ns (ff, 1.26 V, -20 C, wcs), and every other specification row and fast-path row is met at the crossings |
 | `records` | the leakage record (make records) at ff_hot reaches 9 of its operating points only through ngspice's transient fallback, which left the CSA output at the supply at 50 nA (gain 0.11 mV/fC, signoff sim benches/records.toml leakage --corner ff_hot); the record needs one transient that steps the leakage from the operating point, as fast_leakage does; it is outside the sign-off |
