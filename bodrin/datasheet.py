@@ -392,6 +392,11 @@ def fallbacks(log):
     return log.read_text().count("Transient op started")
 
 
+# The leakage record reaches this point only through ngspice's transient fallback, with the CSA output at
+# the supply, so its figures describe no state of the channel (signoff/pending, records)
+NO_OPERATING_POINT = {("ff_hot", "50")}
+
+
 def leakage_table(records):
     lines = ["| Corner | Leakage (nA) | Baseline (mV) | Gain (mV/fC) | INL (%) |", "|---|---|---|---|---|"]
     notes = []
@@ -404,6 +409,9 @@ def leakage_table(records):
                          "transient fallback, which can leave the CSA at the supply. Its rows there are therefore not all "
                          "measurements: a gain far below the others marks a run with the CSA at the supply.")
         for label in ("0", "5", "50"):
+            if (corner, label) in NO_OPERATING_POINT:
+                lines.append(f"| {corner} | {label} | not measured, no operating point | | |")
+                continue
             names = [f"baseline_{label}na_mv", f"gain_{label}na_mv_fc", f"inl_{label}na_pct"]
             missing = [name for name in names if name not in figures]
             if missing:
@@ -547,7 +555,10 @@ Unless a section says otherwise, every figure comes from one `signoff run signof
 core and its feedback are simulated from their extracted layout and every other block from its schematic. The
 corners are tt (1.20 V, 27 °C), ss at 1.14 V with wcs passives at 85 °C (ss_hot) and −20 °C (ss_cold), and ff at
 1.26 V with bcs passives at −20 °C (ff_cold) and 85 °C (ff_hot). The bench detector is 20 pF with a 1.5 MΩ bias
-resistor, 5 nA of leakage and 69.7 Ω of strip, cable and interconnect in series.
+resistor, 5 nA of leakage and 69.7 Ω of strip, cable and interconnect in series. The `pulse` bench injects its
+4 fC in 0.5 ns (0.2 ns edges, 0.3 ns flat) and the other pulse benches their charge in 10 ns (1 ns edges). The
+peaking time is timed from the start of a charge of at most 1 ns, and a longer collection delays the peak by about
+half its length.
 
 ## Pins
 

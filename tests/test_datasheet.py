@@ -96,3 +96,17 @@ def test_crossing_without_operating_point(tmp_path):
     assert peaking[datasheet.CROSSINGS.index("ff_hot_wcs")].rstrip(" |") == "no operating point"
     assert peaking[datasheet.CROSSINGS.index("ff_cold_low")] == "12.5"
     assert "no operating point" not in " ".join(rows["| ENC (e-)"])
+
+
+# Check that the leakage point without an operating point shows words, and the others their figures
+def test_leakage_without_operating_point(tmp_path):
+    for corner in ("tt", "ff_hot"):
+        folder = tmp_path / f"leakage-{corner}" / "spec" / "leakage" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{name}_{label}na_{unit} = 1.5" for label in ("0", "5", "50")
+                 for name, unit in (("baseline", "mv"), ("gain", "mv_fc"), ("inl", "pct"))]
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+    table = datasheet.leakage_table(tmp_path)
+    assert "| ff_hot | 50 | not measured, no operating point | | |" in table
+    assert "| tt | 50 | 1.5 | 1.50 | 1.50 |" in table
+    assert "| ff_hot | 5 | 1.5 | 1.50 | 1.50 |" in table

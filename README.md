@@ -23,7 +23,7 @@ Every row of the specification, and the project's own rows for the fast path, fr
 |---|---|---|
 | ENC, 20 pF, 90 ns | at most 900 e- | 811.9 e- (ff_hot) |
 | ENC at tt, stretch row | at most 700 e- | 690.5 e- (tt) |
-| Peaking time, 4 fC | 72 to 108 ns | 72.7 (ff_cold) to 107.4 ns (ss_hot) |
+| Peaking time, 4 fC in at most 1 ns, from its start | 72 to 108 ns | 72.7 (ff_cold) to 107.4 ns (ss_hot) |
 | Gain, 4 fC | 29.75 to 40.25 mV/fC | 30.50 (ss_hot) to 38.95 mV/fC (ff_cold) |
 | Integral nonlinearity, 0 to 15 fC | at most 2 % | 1.00 % (ss_hot) |
 | Baseline sigma, 30 samples at tt | at most 8 mV | 3.13 mV |

@@ -11,7 +11,10 @@ Unless a section says otherwise, every figure comes from one `signoff run signof
 core and its feedback are simulated from their extracted layout and every other block from its schematic. The
 corners are tt (1.20 V, 27 °C), ss at 1.14 V with wcs passives at 85 °C (ss_hot) and −20 °C (ss_cold), and ff at
 1.26 V with bcs passives at −20 °C (ff_cold) and 85 °C (ff_hot). The bench detector is 20 pF with a 1.5 MΩ bias
-resistor, 5 nA of leakage and 69.7 Ω of strip, cable and interconnect in series.
+resistor, 5 nA of leakage and 69.7 Ω of strip, cable and interconnect in series. The `pulse` bench injects its
+4 fC in 0.5 ns (0.2 ns edges, 0.3 ns flat) and the other pulse benches their charge in 10 ns (1 ns edges). The
+peaking time is timed from the start of a charge of at most 1 ns, and a longer collection delays the peak by about
+half its length.
 
 ## Pins
 
@@ -267,7 +270,7 @@ The `leakage` record (`make records`) steps the detector's leakage current.
 | tt | 50 | 442.8 | 38.14 | 0.26 |
 | ff_hot | 0 | 283.6 | 36.08 | 1.02 |
 | ff_hot | 5 | 300.4 | 37.16 | 0.80 |
-| ff_hot | 50 | 243.6 | 0.11 | 12.29 |
+| ff_hot | 50 | not measured, no operating point | | |
 
 At ff_hot, 9 of the record's operating points converged only through ngspice's transient fallback, which can leave the CSA at the supply. Its rows there are therefore not all measurements: a gain far below the others marks a run with the CSA at the supply.
 
