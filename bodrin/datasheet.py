@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,7 +28,8 @@ CORNER_LABELS = {
     "ff_cold": "ff, 1.26 V, −20 °C, bcs",
     "ff_hot": "ff, 1.26 V, 85 °C, bcs",
 }
-CROSSINGS = ("ff_hot_low", "ff_cold_low", "ss_hot_bcs", "ss_cold_bcs", "ff_cold_wcs", "ff_hot_wcs")
+CROSSING_CONFIG = Path(__file__).resolve().parents[1] / "benches" / "crossings.toml"
+CROSSINGS = tuple(corner["name"] for corner in tomllib.loads(CROSSING_CONFIG.read_text())["corner"])
 CROSSING_FIGURES = (
     ("noise", "enc_e", "ENC (e-)", ".0f"),
     ("pulse", "gain_mv_fc", "Gain (mV/fC)", ".1f"),
